@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+#  Makefile    views, checks and sign-off of the STSCL library
+# ---------------------------------------------------------------------------
+
+CELLS    := stscl_buf stscl_bias stscl_dly4
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON   := .venv/bin/python
+VENV_OK  := .venv/.installed
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+LAYOUT   := $(wildcard layout/*.tcl)
+
+export PDK_ROOT PDK
+
+.PHONY: all views layout abutment signoff test lef-update clean
+
+# main job
+all: views abutment signoff
+
+views: layout
+
+# python environment
+$(VENV_OK): requirements.txt
+	python3.11 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# layout and LEF
+layout: $(GDS) $(LEF)
+
+$(GDS) $(LEF) &: $(LAYOUT)
+	mkdir -p build/gds build/lef build/magic
+	CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+	    > build/magic/build.log 2>&1 || { tail -n 40 build/magic/build.log; exit 1; }
+	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+
+# committed LEF, renewed only on request
+lef-update: $(LEF)
+	cp $(LEF) lef/
+
+# array against kit cells, with the kit's own DRC deck
+abutment: build/gds/stscl_dly4.gds $(VENV_OK)
+	$(PYTHON) layout/abut_drc.py --gds build/gds/stscl_dly4.gds --cell stscl_dly4 \
+	    --out build/abutment
+
+# sign-off
+signoff: layout
+	signoff run signoff/stscl.toml
+
+# unit tests
+test: $(VENV_OK)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

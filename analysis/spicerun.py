@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+#  spicerun.py    ngspice runs in their own folders, one thread each
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS   = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+ROOT     = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CELLS    = ("stscl_buf", "stscl_bias", "stscl_dly4")
+
+
+class RunError(Exception):
+    pass
+
+
+# netlist text
+def schematic_text(replace=None):
+    text = []
+    for cell in CELLS:
+        path = os.path.join(ROOT, "cells", f"{cell}.cdl")
+        if not os.path.isfile(path):
+            raise RunError(f"no schematic {path}")
+        text.append(open(path).read())
+    text = "\n".join(text)
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise RunError(f"schematic has no {old!r} to replace")
+        text = text.replace(old, new)
+    return text
+
+
+# a cell's instances laid out at the top level, its ports renamed
+def top_level(cell, ports):
+    path = os.path.join(ROOT, "cells", f"{cell}.cdl")
+    if not os.path.isfile(path):
+        raise RunError(f"no schematic {path}")
+    body, inside, names = [], False, None
+    for line in open(path):
+        words = line.split()
+        if words[:2] == [".SUBCKT", cell]:
+            inside, names = True, words[2:]
+        elif inside and words[:1] == [".ENDS"]:
+            inside = False
+        elif inside and words and words[0][0] in "Xx":
+            body.append(words)
+    if names is None:
+        raise RunError(f"{path} has no subcircuit {cell}")
+    if sorted(ports) != sorted(names):
+        raise RunError(f"{cell} has ports {' '.join(names)}, not {' '.join(sorted(ports))}")
+    lines = []
+    for words in body:
+        nets = [ports.get(word, word) for word in words[1:-1]]
+        lines.append(" ".join([words[0]] + nets + [words[-1]]))
+    return "\n".join(lines)
+
+
+# one run: a deck in its own folder
+def run_deck(folder, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(os.path.join(folder, "ngspice.out"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=environment)
+    text = open(os.path.join(folder, "ngspice.out")).read()
+    if done.returncode != 0 or "Error:" in text or "simulation(s) aborted" in text:
+        raise RunError(f"ngspice failed in {folder}; see ngspice.out")
+    return folder
+
+
+def run_all(jobs, workers):
+    if workers < 1:
+        raise RunError("at least one worker is needed")
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+def default_workers():
+    return max(1, min(4, (os.cpu_count() or 2) // 2))

@@ -1,0 +1,51 @@
+# Lastail STSCL clock library for SKY130
+
+Lastail builds a clock-generation macro for SKY130 from its own subthreshold source-coupled logic
+(STSCL) slices. Every slice is drawn by a Magic Tcl procedure from a rule table, has a CDL
+schematic written apart from the layout, and abuts its neighbours in one row of fixed height. The
+first release holds the replica bias slice `stscl_bias`, the buffer and delay slice `stscl_buf`,
+and their first array `stscl_dly4` (the bias slice and four buffers).
+
+## 1 Commands
+
+Two commands do all of the set-up, each creating the Python 3.11 environment that it needs in
+`.venv`.
+
+| command     | what it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make`      | builds every view (GDS and LEF from `layout/`), runs the DRC of `stscl_dly4` with kit cells against its edges, and runs `signoff run signoff/stscl.toml` |
+| `make test` | runs the unit tests in `tests/`                                               |
+
+`make lef-update` copies the freshly built LEF files into `lef/`, where they are committed and
+compared with every rebuild. `.ci/run` installs what it uses, runs `make test` and `make`, prints
+`signoff/pending`, and fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
+
+## 2 Tools
+
+The project needs the tools below on the PATH, and the sky130A kit under `$PDK_ROOT`
+(default `/opt/pdk`).
+
+| tool      | use                                                  |
+|-----------|------------------------------------------------------|
+| `signoff` | the project's sign-off (drawn checks, benches, views) |
+| Magic     | layout generation, GDS and LEF                        |
+| ngspice   | benches and characterisation                          |
+| KLayout   | the kit's DRC deck for the abutment check             |
+| Netgen    | LVS, run by `signoff`                                 |
+| Python 3.11, Tcl 8.6, GNU Make | scripts and build                    |
+
+Only a last line of SIGNOFF PASS from `signoff run signoff/stscl.toml` is signed off. SIGNOFF OPEN
+means that every failing item is listed in `signoff/pending`, which holds every figure not yet met
+and every row, cell and fault of the specification not built yet.
+
+## 3 Layout
+
+| folder      | holds                                                                |
+|-------------|----------------------------------------------------------------------|
+| `layout/`   | rule table, painters, slice frame, one procedure per cell, build driver, abutment DRC |
+| `cells/`    | CDL schematics, one per cell                                         |
+| `lef/`      | committed LEF abstracts, rebuilt and compared on every run           |
+| `benches/`  | ngspice decks and scripts that sign-off runs as benches              |
+| `signoff/`  | `stscl.toml`, the locked `stscl.limits.toml`, and `pending`          |
+| `tests/`    | unit tests; `tests/cases` holds own inputs, `tests/fixtures` files taken from elsewhere |
+| `doc/`      | slice frame and the project's design review table                    |

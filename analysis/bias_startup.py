@@ -98,10 +98,15 @@ def measure(folder, vn0, vp0):
     time, (vn, vp) = read_wave(os.path.join(folder, "wave.txt"))
     after = time >= RELEASE * 1e-6
     time, vn, vp = time[after] - RELEASE * 1e-6, vn[after], vp[after]
+    tail = time >= (1 - TAIL) * time[-1]
+    try:
+        settle = 1e6 * max(settle_time(time, vn), settle_time(time, vp))
+    except WaveError:
+        settle = None
     return {
-        "vn": float(vn[-1]), "vp": float(vp[-1]),
-        "settle_us": 1e6 * max(settle_time(time, vn), settle_time(time, vp)),
+        "vn": float(vn[-1]), "vp": float(vp[-1]), "settle_us": settle,
         "overshoot": max(overshoot(vn, vn0), overshoot(vp, vp0)),
+        "swing_mv": 1e3 * max(np.ptp(vn[tail]), np.ptp(vp[tail])),
     }
 
 
@@ -136,10 +141,15 @@ def main(argv=None):
     except (spicerun.RunError, WaveError) as error:
         print(f"bias_startup: {error}", file=sys.stderr)
         return 1
-    print("corner  vdd/V  ibias  cpin   VN/V   VP/V   settle/us  overshoot")
+    print(f"corner  vdd/V  ibias  cpin   VN/V   VP/V   settle/us  overshoot  "
+          f"last {TAIL * STOP_US:.0f} us p-p/mV")
     for (corner, vdd, ibias, cpin), row in zip(points, rows):
+        settle = "moving" if row["settle_us"] is None else f"{row['settle_us']:.0f}"
         print(f"{corner:6s}  {vdd:5.2f}  {ibias:5s}  {cpin:5s}  {row['vn']:.3f}  {row['vp']:.3f}"
-              f"  {row['settle_us']:9.0f}  {row['overshoot']:9.2f}")
+              f"  {settle:>9s}  {row['overshoot']:9.2f}  {row['swing_mv']:8.1f}")
+    moving = sum(row["settle_us"] is None for row in rows)
+    if moving:
+        print(f"{moving} of {len(rows)} points still move after {STOP_US} us")
     return 0
 
 

@@ -1,0 +1,293 @@
+..  ---------------------------------------------------------------------------
+..   design_review.rst    findings of the design reviews and what covers each
+..  ---------------------------------------------------------------------------
+
+=================================
+Design review findings and status
+=================================
+
+1 Scope
+=======
+
+This table follows every finding of the design review of the architecture (findings DR-1 to
+DR-11) and every case of the second review of the plan (cases R2-1 to R2-5). For each it gives the
+failing case in one line, its severity, the fix taken or the reason for none, and the test, bench
+or run that covers it. A cover marked *planned* does not exist yet, and the item it covers stays
+in ``signoff/pending`` until it does.
+
+The figures in section 4 come from schematic-level runs of ``cells/*.cdl`` on the sky130A
+combined models at 25 C, with no mismatch (no seed applies). Each names its command and commit.
+
+2 Findings of the first review
+==============================
+
+The findings of the architecture review are listed below with their status in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR-1
+     - A tail under a two-device stack gets 17 mV of VDS at ss, 0.3 V and carries 0.435 of IBIAS.
+     - serious
+     - Every gate carries the latch's stack (``stscl_buf`` has the always-on device XMST).
+       ``stscl_bias`` servoes VN until IBIAS flows through a stack replica whose top sits at VREF.
+     - Row ``iss_ratio`` on the extracted ``stscl_dly4`` (built). Rows ``delay_scaling`` and
+       ``swing_min``, and the device study's stack-current table (planned).
+   * - DR-2
+     - CL read from Magic's capacitors misses the device charge, so formula_ratio reads about 4.
+     - serious
+     - None yet. CL will be the node's total capacitance from a small-signal run of the same
+       extracted netlist, with ISS measured in the same run.
+     - Rows ``delay_formula_1n`` and ``_100p``, and a unit test against a hand sum (planned).
+   * - DR-3
+     - The dfxbp_1 divider does not divide at ss, 0.3 V or tt, 0.4 V, so ripple_ratio passes idly.
+     - serious
+     - None yet. The ripple bench will apply the ratio test to the CMOS divider and print a
+       failing ratio where it does not divide.
+     - Rows ``ripple_ratio`` and ``ripple_stscl``, and a unit test with a non-dividing trace
+       (planned).
+   * - DR-4
+     - A ground-referenced VREF collapses VSW when the supply moves.
+     - serious
+     - VREF is VDD - VSW in every bench. The VP capacitor XCP and the IBIAS-node capacitor XCT
+       return to VDD.
+     - Row ``supply_ramp`` (planned).
+   * - DR-5
+     - The load's current window shuts at -40 C and lies above 1 nA at 85 C.
+     - serious
+     - None yet. The device study will publish the window per corner, supply and temperature.
+       Case R2-3 shows that the window rule of 4 UT cannot be met as written.
+     - The device study's window table and ``ratio_temperature`` (planned).
+   * - DR-6
+     - A load well 0.64 um inside a slice edge is 0.45 um from a kit cell's VDD well.
+     - serious
+     - Slices are blocks (``row = false``, CLASS BLOCK). Every n-well not at VDD keeps 1.46 um from
+       an array's outer edges and 0.64 um from a slice edge.
+     - signoff ``drc`` on ``stscl_dly4`` and ``make abutment``, the kit's KLayout deck on
+       ``stscl_dly4`` with tap, fill and inv_1 against its left, right and top edges (built).
+       ``tests/test_abut_drc.py`` plants a well at 1.46 um (clean) and at 1.45 um (nwell.2a).
+   * - DR-7
+     - An inverter of hd proportions in d2s falls in 14.1 us and rises in 2.2 us at ss, 0.3 V.
+     - moderate
+     - None yet (``stscl_d2s`` is not drawn).
+     - Row ``ratio_duty`` at ss (planned).
+   * - DR-8
+     - The bias loops were to be judged on a lone cell, with 2.7 fF on VP against 51 fF in the
+       macro.
+     - moderate
+     - Each loop's capacitor sits inside ``stscl_bias``. XCP (206 fF) is four times the macro's
+       load on VP.
+     - Rows ``bias_startup`` and ``bias_overshoot`` with the extracted loads of ``stscl_dly4``
+       and of the macro (planned).
+   * - DR-9
+     - A gate-driven PMOS pair at a common mode of VDD - VSW gets about 0.1 V of VSG.
+     - moderate
+     - The amplifiers' PMOS inputs have their sources at VDD and no tail, so each sees a VSG of
+       VSW at every supply. Their current and each loop's start-up will be stated with the bias
+       bench. Section 4.3 lists what this choice leaves open.
+     - Rows ``bias_error``, ``bias_startup`` and ``bias_overshoot`` (planned).
+   * - DR-10
+     - Energy per output edge is 83 fJ to 138 fJ at 1 nA against a stretch row of 30 fJ.
+     - moderate
+     - None. The miss is expected and will be stated in the datasheet.
+     - Stretch row ``energy_per_edge`` (planned).
+   * - DR-11
+     - About 26 macro transients may exceed the CI budget.
+     - moderate
+     - None yet. The ratio bench will be timed once before the budget is fixed.
+     - The CI wall time of the release that adds the ratio bench (planned).
+
+3 Cases of the second review
+============================
+
+The cases below came from a second reading of the plan, without simulation. Each was run here at
+the level stated, and its status is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 48
+
+   * - Case
+     - Case
+     - Status
+     - Run and outcome
+   * - R2-1
+     - The d2s output stage cannot meet the 0.10 supply ripple row. An output edge of 2.5 fC
+       inside one averaging window gives a ripple near 0.3, and a d2s whose mirror starves when
+       its output is low moves the supply by about 0.2 at ss, 0.3 V.
+     - not built yet
+     - ``stscl_d2s`` is not drawn. Its description now requires a stage that draws its full tail
+       current in both states and an output inverter whose current spreads each edge over about
+       3 us, with a hand calculation of the ripple before layout. The rule stands in the pending
+       rows ``deliverable:cell:stscl_d2s`` and ``stscl:spec:ripple_stscl``.
+   * - R2-2
+     - The IBIAS pin is a high-impedance node inside the VN loop, and its external capacitance is
+       neither limited nor tested.
+     - still open, listed
+     - Holds (section 4.2). With 1 pF on the pin the start-up takes about 60% longer and the
+       overshoot rises above the 0.25 limit at tt. The bias bench must run every bias row with
+       the pin at zero and at a stated maximum capacitance, and the loops must be compensated
+       for that range. The rule stands in the pending rows ``stscl:spec:bias_*``.
+   * - R2-3
+     - No load width keeps VP 4 UT from either rail at both 1 nA and 0.1 nA.
+     - still open, listed
+     - Holds (section 4.1). No width from 2 um to 20 um meets the rule at every point. The
+       sizing study replaces the fixed 4 UT by a limit on the replica's swing error, met by the
+       real amplifier at both currents. The rule stands in the pending row
+       ``deliverable:study:nm_regression``.
+   * - R2-4
+     - The generated Verilog of a divider with no reset stays at X for ever.
+     - not built yet
+     - No divider is built. The Verilog generator must give each divider state a known,
+       selectable start value (signoff's ``start`` key sets the same value for Liberty and
+       Verilog), with a Verilog test that all four taps divide from time 0. The rule stands in
+       the pending row ``deliverable:view:verilog``.
+   * - R2-5
+     - A swing figure taken as the peak-to-peak of Q - Q_N passes at half the required swing.
+     - not built yet
+     - The swing bench is not built. ``swing.vsw_min`` is defined as the smallest settled high
+       level minus low level of any single chain net, and the project's own VSW row uses the same
+       figure. The bench's test must feed a pair with a known single-ended swing of 0.10 V, which
+       must fail. The rule stands in the pending row ``stscl:spec:swing_min``.
+
+4 Runs behind the cases
+=======================
+
+4.1 VP window against load width (R2-3)
+---------------------------------------
+
+``python3 analysis/vp_window.py`` (commit ``641aba8``) sets the width of every load (XMLA, XMLB, XMPL) in
+``stscl_dly4`` and finds the operating point at six points. The table below gives the distance
+of VP from the nearer rail in mV, against a limit of 4 UT (103 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - load W (um)
+     - ss 0.3 V 1 nA
+     - ss 0.3 V 0.1 nA
+     - tt 0.4 V 1 nA
+     - tt 0.4 V 0.1 nA
+     - tt 0.5 V 1 nA
+     - tt 0.5 V 0.1 nA
+   * - 2
+     - 63
+     - 135
+     - 180
+     - 75
+     - 188
+     - 83
+   * - 5
+     - 78
+     - 128
+     - 163
+     - 67
+     - 171
+     - 74
+   * - 12
+     - 103
+     - 109
+     - 133
+     - 46
+     - 141
+     - 52
+   * - 20
+     - 122
+     - 92
+     - 113
+     - 32
+     - 121
+     - 38
+
+A wider load lifts VP at ss, 1 nA and pushes it towards VDD at tt, 0.1 nA, so the two ends of
+the window move apart. The same run gives the replica's swing error (VDD - VSW less its output)
+of 22 mV at ss, 0.3 V, 1 nA and -35 mV at tt, 0.5 V, 0.1 nA with the 5 um load, because the
+amplifiers' gain falls when VP nears a rail.
+
+4.2 Start-up with capacitance on the IBIAS pin (R2-2)
+-----------------------------------------------------
+
+``python3 analysis/bias_startup.py --corner tt ss --vdd 0.3 0.4 0.5 --ibias 1n 100p --cpin 0 1p``
+(commit ``314b951``) holds VN at VSS and VP at VDD, releases both after 1 us, and reports the time
+after which VN and VP stay within 5 mV of their final values, the larger overshoot of the two as
+a share of the step, and their peak-to-peak movement over the last 600 us of a 3 ms run. A point
+is marked *moving* where that movement exceeds 1 mV. The rows at 0.4 V are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IBIAS
+     - IBIAS pin
+     - settling (us)
+     - overshoot
+     - last 600 us (mV p-p)
+   * - tt
+     - 1 nA
+     - 0
+     - 327
+     - 0.08
+     - 0.0
+   * - tt
+     - 1 nA
+     - 1 pF
+     - 526
+     - 0.28
+     - 0.0
+   * - tt
+     - 0.1 nA
+     - 0
+     - moving
+     - 10.1
+     - 139.5
+   * - tt
+     - 0.1 nA
+     - 1 pF
+     - moving
+     - 1.79
+     - 5.3
+   * - ss
+     - 1 nA
+     - 0
+     - 754
+     - 0.01
+     - 0.0
+   * - ss
+     - 1 nA
+     - 1 pF
+     - 1342
+     - 0.07
+     - 0.0
+   * - ss
+     - 0.1 nA
+     - 0
+     - 1161
+     - 0.21
+     - 0.1
+   * - ss
+     - 0.1 nA
+     - 1 pF
+     - moving
+     - 0.48
+     - 15.3
+
+At 1 nA, 1 pF on the pin lengthens the settling by 60% to 80% and lifts the overshoot at tt
+above the 0.25 limit, so the case holds. The preliminary loops miss the start-up limit of 200 us
+even with no pin capacitance, and at tt, 0.1 nA they do not settle at all (a limit cycle of
+97 mV to 146 mV peak to peak at 0.3 V to 0.5 V). These misses stand in the pending rows
+``stscl:spec:bias_*`` until the bias bench and the resized loops arrive.
+
+4.3 What the amplifier choice leaves open
+-----------------------------------------
+
+The amplifiers' current is set by VSW and the corner, not by IBIAS, so at 0.1 nA the amplifiers
+are strong beside the tail's transconductance, and the preliminary Miller capacitor (XCC) does
+not hold the VN loop at tt (section 4.2). Their short input devices (L = 0.15 um) give a low
+gain, which leaves the replica's swing error of section 4.1 at up to 35 mV against the 5 mV of
+``bias_error``. Both belong to the bias bench and the sizing study.

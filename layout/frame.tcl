@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------
+#  frame.tcl    slice frame: outline, rails, taps, tracks and keep-outs
+# ---------------------------------------------------------------------------
+
+namespace eval slice {
+
+    # frame dimensions in nm
+    variable frame [dict create \
+        height        13600 \
+        site          460   \
+        rail          480   \
+        track         280   \
+        vn            885   \
+        vp            12280 \
+        chain_centre  3160  \
+        chain_hi      3510  \
+        chain_lo      2810  \
+        tap_bottom    315   \
+        tap_top       565   \
+        vss_contact   360   \
+        vdd_contact   13240 \
+        keepout       500   \
+        well_side     640   \
+        well_outer    1460  \
+        end_margin    920   \
+    ]
+
+    # frame lookup
+    proc frame {name} {
+        variable frame
+        if {![dict exists $frame $name]} {
+            error "no $name in the slice frame"
+        }
+        return [dict get $frame $name]
+    }
+
+    # the chain pair stands symmetric about the strip's centre line
+    if {[frame chain_hi] + [frame chain_lo] != 2 * [frame chain_centre]} {
+        error "the chain tracks are not symmetric about [frame chain_centre] nm"
+    }
+
+    # least width in whole sites
+    proc sites_for {width} {
+        set site [frame site]
+        return [expr {(($width + $site - 1) / $site) * $site}]
+    }
+
+    # ---- rails, taps and tracks --------------------------------------------
+
+    # VSS and VDD rails
+    proc frame_rails {x1 x2} {
+        set rail [frame rail]
+        set height [frame height]
+        rect m1 $x1 0 $x2 $rail
+        rect m1 $x1 [expr {$height - $rail}] $x2 $height
+    }
+
+    # Substrate tap row along the VSS rail, from x1 to x2. Its contacts to
+    # the rail sit lower than the tap's own, at the rail contact height.
+    proc frame_taps {x1 x2} {
+        lassign [tap ptap $x1 [frame tap_bottom] $x2 [frame tap_top]] s1 t1 s2 t2
+        set size [cut_size mcon]
+        set pitch [expr {2 * ($size + [rule_nm ct.2])}]
+        set cy [frame vss_contact]
+        rect li $s1 [expr {$cy - $size / 2}] $s2 $t2
+        for {set x [expr {$s1 + $size / 2}]} {$x + $size / 2 <= $s2} {incr x $pitch} {
+            vias $x $cy li m1 h
+        }
+    }
+
+    # li from a VSS column's strap down into the tap row
+    proc vss_drop {x strap_bottom} {
+        set tap_y [expr {([frame tap_bottom] + [frame tap_top]) / 2}]
+        vwire li $tap_y $strap_bottom $x [rule_nm li.1]
+    }
+
+    # y of a track's centre
+    proc track_y {name} {
+        if {$name ni {vn vp chain_hi chain_lo}} {
+            error "no frame track $name"
+        }
+        return [frame $name]
+    }
+
+    # a piece of a frame track
+    proc frame_track {name x1 x2} {
+        hwire m2 $x1 $x2 [track_y $name] [frame track]
+    }
+
+    # The outline, which Magic writes as the boundary and as the LEF's SIZE.
+    # Magic reads FIXED_BBOX in units of 10 nm under the kit's magicrc.
+    proc frame_outline {width} {
+        set site [frame site]
+        if {$width % $site} {
+            error "slice width $width nm is no whole number of $site nm sites"
+        }
+        property FIXED_BBOX [format "0 0 %d %d" [expr {$width / 10}] [expr {[frame height] / 10}]]
+    }
+
+    # close a cell: its outline, and its width and ports for later use
+    proc end_cell {name width} {
+        variable made
+        variable ports
+        frame_outline $width
+        dict set made $name [dict create width $width ports $ports]
+        return $width
+    }
+
+    # ---- loads ---------------------------------------------------------------
+
+    # A load pfet in its own n-well, as high as the outer well margin allows,
+    # its gate contact on the VP track and its source strapped up to the VDD
+    # rail. The drain faces side (left or right) and has the well's n-tap
+    # under it. Returns the drain column's x and the bottom of its li.
+    proc load_pfet {size x0 side} {
+        set type   [dict get $size type]
+        set w      [dict get $size finger]
+        set l      [dict get $size l]
+        set height [frame height]
+        set half   [expr {[rule_nm licon.1] / 2}]
+        set ligap  [rule_nm li.3]
+        set enclose [rule_nm difftap.8]
+        if {[dict get $size nf] != 1} {
+            error "a load is drawn as one finger"
+        }
+
+        set well_top [expr {$height - [frame well_outer]}]
+        set top      [expr {$well_top - $enclose}]
+        set y0       [expr {$top - $w}]
+        set tap_h    [expr {[rule_nm licon.1] + 2 * [rule_nm licon.7]}]
+        set tap_top  [expr {$y0 - [rule_nm difftap.3]}]
+        set tap_y0   [expr {$tap_top - $tap_h}]
+        set well_y0  [expr {$tap_y0 - [rule_nm difftap.10]}]
+        set pc_y     [expr {$top + [contact_clearance p] + $half}]
+        if {$pc_y != [frame vp]} {
+            error "the load's gate contact sits at $pc_y nm, off the VP track"
+        }
+
+        # drain contacts stop short of the gate contact's li
+        set pc_li [expr {$pc_y - $half - [rule_nm li.5]}]
+        set drain_top [expr {$pc_li - $ligap - [rule_nm li.5]}]
+        set span [list [expr {$y0 + [rule_nm licon.5c]}] $drain_top]
+        if {$side eq "left"} {
+            set device [fet_strip $type $x0 $y0 $w $l {D VP VDD} [list 0 $span]]
+            lassign {0 2 1} drain source sign
+        } else {
+            set device [fet_strip $type $x0 $y0 $w $l {VDD VP D} [list 2 $span]]
+            lassign {2 0 -1} drain source sign
+        }
+        set dx [dict get $device column $drain]
+        set sx [dict get $device column $source]
+        well [expr {$x0 - $enclose}] $well_y0 [expr {[dict get $device right] + $enclose}] $well_top
+
+        # n-tap under the drain
+        set tap_half [expr {$half + [rule_nm licon.5a]}]
+        tap ntap [expr {$dx - $tap_half}] $tap_y0 [expr {$dx + $tap_half}] $tap_top
+
+        # gate contact on VP, clear of the source strap
+        set pcx [expr {$sx - $sign * (2 * $half + $ligap)}]
+        gate_contact $type [dict get $device gate 1] $l $top top $pcx
+        vias $pcx $pc_y li m2 h
+
+        # source up to VDD
+        set rail_y [frame vdd_contact]
+        vwire li [lindex [dict get $device strap $source] 1] [expr {$rail_y + $half}] $sx [rule_nm li.1]
+        vias $sx $rail_y li m1 h
+
+        # drain strap down to the tap and beyond
+        set bottom [expr {$tap_y0 + [rule_nm licon.7] - [rule_nm li.5]}]
+        vwire li $bottom [lindex [dict get $device strap $drain] 0] $dx [rule_nm li.1]
+        return [dict create x $dx bottom $bottom]
+    }
+
+    # ---- ports ---------------------------------------------------------------
+
+    # port label on a track piece
+    proc track_port {name track x1 x2 order use class} {
+        set half [expr {[frame track] / 2}]
+        set y [track_y $track]
+        port_label $name m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] $order $use $class
+    }
+
+    # port labels on the rails
+    proc rail_ports {x1 x2 vdd_order vss_order} {
+        set rail [frame rail]
+        set height [frame height]
+        port_label VDD m1 $x1 [expr {$height - $rail}] $x2 $height $vdd_order power inout
+        port_label VSS m1 $x1 0 $x2 $rail $vss_order ground inout
+    }
+
+    # ---- keep-outs -------------------------------------------------------------
+
+    # Check the shapes painted in a slice of the given width: devices and
+    # inner wiring stay off the side strips, n-wells stay clear of the edges.
+    # left_margin is the least distance of a well from the left edge.
+    proc frame_check {width {left_margin ""}} {
+        variable shapes
+        if {$left_margin eq ""} { set left_margin [frame well_side] }
+        set keepout [frame keepout]
+        set height [frame height]
+        set inner {ndiff pdiff psd nsd nfet nfetlvt pfet poly pc ndc pdc psc nsc li mcon m1 via1}
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$x1 < 0 || $y1 < 0 || $x2 > $width || $y2 > $height} {
+                error "$layer $x1 $y1 $x2 $y2 lies outside the slice"
+            }
+            if {$layer in $inner && !($layer eq "m1" && $x1 == 0 && $x2 == $width)} {
+                if {$x1 < $keepout || $x2 > $width - $keepout} {
+                    error "$layer $x1 $y1 $x2 $y2 lies within $keepout nm of a side"
+                }
+            }
+            if {$layer eq "nwell"} {
+                if {$x1 < $left_margin || $x2 > $width - [frame well_side]} {
+                    error "n-well $x1 $y1 $x2 $y2 is too near a side"
+                }
+                if {$y1 < [frame well_outer] || $y2 > $height - [frame well_outer]} {
+                    error "n-well $x1 $y1 $x2 $y2 is within [frame well_outer] nm of the top or bottom"
+                }
+            }
+        }
+    }
+}

@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+#  sizes.tcl    device sizes of every slice, as in the CDL
+# ---------------------------------------------------------------------------
+
+namespace eval slice {
+
+    # W and L in um, W over all nf fingers. In stscl_bias, pair, stack, tail
+    # and load are the replicas' MNP and MPP, MNS and MPS, MNT and MPT, MPL.
+    variable sizes [dict create \
+        stscl_buf [dict create \
+            pair    {type nfet_01v8_lvt  w 4   l 0.5   nf 1} \
+            stack   {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
+            tail    {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
+            load    {type pfet_01v8      w 5   l 0.15  nf 1} \
+        ] \
+        stscl_bias [dict create \
+            pair    {type nfet_01v8_lvt  w 4   l 0.5   nf 1} \
+            stack   {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
+            tail    {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
+            load    {type pfet_01v8      w 5   l 0.15  nf 1} \
+            amp_p   {type pfet_01v8      w 1   l 0.15  nf 1} \
+            amp_n   {type nfet_01v8_lvt  w 1   l 1     nf 1} \
+            cap_cc  {w 10  l 10} \
+            cap_ct  {w 5   l 5} \
+            cap_cp  {w 10  l 10} \
+        ] \
+    ]
+
+    # One entry, checked. A transistor gets its size in nm and its finger
+    # width; a capacitor its W and L in nm.
+    proc size {cell role} {
+        variable sizes
+        if {![dict exists $sizes $cell $role]} {
+            error "no size of $role in $cell"
+        }
+        set entry [dict get $sizes $cell $role]
+        if {[dict exists $entry type]} {
+            dict with entry {
+                return [dict merge [dict create type $type] [check_fet $type $w $l $nf]]
+            }
+        }
+        return [check_mim [dict get $entry w] [dict get $entry l]]
+    }
+}

@@ -71,6 +71,14 @@ def rail_margin(vp, vdd):
     return min(vp, vdd - vp)
 
 
+# widths whose nearest approach to a rail, over every point, meets the limit
+def widths_in_window(margins, limit):
+    worst = {}
+    for width, margin in margins:
+        worst[width] = min(worst.get(width, margin), margin)
+    return [width for width in worst if worst[width] >= limit]
+
+
 def with_load_width(text, width):
     if len(LOADS.findall(text)) != 3:
         raise WindowError("expected three load devices (XMLA, XMLB, XMPL) in the schematics")
@@ -102,14 +110,14 @@ def main(argv=None):
         print(f"vp_window: {error}", file=sys.stderr)
         return 1
     print(f"load W/um  corner  vdd/V  ibias  VP/V   margin/mV  swing error/mV  (limit {args.limit * 1e3:.0f} mV)")
-    worst = {}
+    margins = []
     for (width, corner, vdd, ibias), values in zip(keys, results):
         margin = rail_margin(values["vp"], vdd)
         error = (vdd - values["nx"]) - args.vsw
-        worst[width] = min(worst.get(width, margin), margin)
+        margins.append((width, margin))
         print(f"{width:9g}  {corner:6s}  {vdd:5.2f}  {ibias:5s}  {values['vp']:.3f}  {margin * 1e3:9.0f}"
               f"  {error * 1e3:15.1f}")
-    fits = [width for width in args.width if worst[width] >= args.limit]
+    fits = widths_in_window(margins, args.limit)
     print("widths meeting the window at every point: " + (" ".join(f"{w:g}" for w in fits) or "none"))
     return 0
 

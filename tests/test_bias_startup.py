@@ -101,3 +101,31 @@ def test_top_level_port_mismatch_fails():
 def test_top_level_unknown_cell_fails():
     with pytest.raises(spicerun.RunError, match="no schematic"):
         spicerun.top_level("nocell", {})
+
+
+# the slower node and the larger overshoot decide, whichever node it is
+@pytest.mark.parametrize("slow", ["vn", "vp"])
+def test_measure_takes_the_worse_node(tmp_path, slow):
+    time = np.linspace(0, 3e-3, 30001)
+    fast = 0.2 * (1 - np.exp(-time / 20e-6))
+    late = 0.2 * (1 - np.exp(-time / 80e-6))
+    vn = late if slow == "vn" else fast
+    vp = 0.4 - (late if slow == "vp" else fast)
+    np.savetxt(tmp_path / "wave.txt", np.column_stack([time, vn, time, vp]))
+    result = bias_startup.measure(str(tmp_path), 0.0, 0.4)
+    release = bias_startup.RELEASE * 1e-6
+    expected = 80e-6 * math.log(0.2 * math.exp(-release / 80e-6) / 0.005)
+    assert result["settle_us"] == pytest.approx(expected * 1e6, abs=0.2)
+
+
+@pytest.mark.parametrize("ringing", ["vn", "vp"])
+def test_measure_takes_the_larger_overshoot(tmp_path, ringing):
+    time = np.linspace(0, 3e-3, 30001)
+    smooth = 1 - np.exp(-time / 20e-6)
+    damped = 1 - np.exp(-time / 40e-6) * np.cos(2 * math.pi * time / 200e-6)
+    vn = 0.2 * (damped if ringing == "vn" else smooth)
+    vp = 0.4 - 0.2 * (damped if ringing == "vp" else smooth)
+    np.savetxt(tmp_path / "wave.txt", np.column_stack([time, vn, time, vp]))
+    expected = bias_startup.overshoot(damped, 0.0)
+    assert expected > 0.05
+    assert bias_startup.measure(str(tmp_path), 0.0, 0.4)["overshoot"] == pytest.approx(expected, rel=1e-6)

@@ -59,3 +59,15 @@ def test_load_width_substitution():
 def test_load_width_without_loads_fails():
     with pytest.raises(vp_window.WindowError, match="three load devices"):
         vp_window.with_load_width("XMPA Y_N A NS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5\n", 12)
+
+
+# the worst point decides, whichever order the points come in
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_decides(order):
+    margins = [(5, 0.150), (5, 0.067), (12, 0.110), (12, 0.104)][::order]
+    assert vp_window.widths_in_window(margins, 0.1028) == [12]
+
+
+def test_margin_just_past_the_limit():
+    assert vp_window.widths_in_window([(5, 0.1028)], 0.1028) == [5]
+    assert vp_window.widths_in_window([(5, 0.1027)], 0.1028) == []

@@ -41,4 +41,24 @@ namespace eval slice {
         }
         return [check_mim [dict get $entry w] [dict get $entry l]]
     }
+
+    # One finger size for a strip of pair, stack and tail, which share a
+    # diffusion: one finger for the pair device, two each for stack and tail.
+    proc strip_size {cell} {
+        set pair   [size $cell pair]
+        set stack  [size $cell stack]
+        set tail   [size $cell tail]
+        set type   [dict get $pair type]
+        set finger [dict get $pair finger]
+        set l      [dict get $pair l]
+        foreach part [list $stack $tail] {
+            if {[dict get $part finger] != $finger || [dict get $part l] != $l || [dict get $part type] ne $type} {
+                error "the strip of $cell needs one finger size for pair, stack and tail"
+            }
+        }
+        if {[dict get $pair nf] != 1 || [dict get $stack nf] != 2 || [dict get $tail nf] != 2} {
+            error "the strip of $cell holds one pair finger and two each of stack and tail"
+        }
+        return [dict create type $type finger $finger l $l]
+    }
 }

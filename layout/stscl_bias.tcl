@@ -9,20 +9,10 @@ namespace eval slice {
     # The pair and stack gates are tied to VDD, the tails to VN. Returns the
     # top column's x.
     proc replica {x0} {
-        set pair  [size stscl_bias pair]
-        set stack [size stscl_bias stack]
-        set tail  [size stscl_bias tail]
-        set type  [dict get $pair type]
-        set finger [dict get $pair finger]
-        set l [dict get $pair l]
-        foreach part [list $stack $tail] {
-            if {[dict get $part finger] != $finger || [dict get $part l] != $l || [dict get $part type] ne $type} {
-                error "a replica's strip needs one finger size for pair, stack and tail"
-            }
-        }
-        if {[dict get $pair nf] != 1 || [dict get $stack nf] != 2 || [dict get $tail nf] != 2} {
-            error "a replica's strip holds one pair finger and two each of stack and tail"
-        }
+        set strip_size [strip_size stscl_bias]
+        set type   [dict get $strip_size type]
+        set finger [dict get $strip_size finger]
+        set l      [dict get $strip_size l]
         set height [frame height]
         set wire [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
 

@@ -8,21 +8,11 @@ namespace eval slice {
     # Y_N | A | NS | stack | NT | tail | VSS | tail | NT | stack | NS | A_N | Y.
     # Each load stands in its own well over the outer column that it drives.
     proc stscl_buf {} {
-        set pair  [size stscl_buf pair]
-        set stack [size stscl_buf stack]
-        set tail  [size stscl_buf tail]
         set load  [size stscl_buf load]
-        set type  [dict get $pair type]
-        set finger [dict get $pair finger]
-        set l [dict get $pair l]
-        foreach part [list $stack $tail] {
-            if {[dict get $part finger] != $finger || [dict get $part l] != $l || [dict get $part type] ne $type} {
-                error "the buffer's strip needs one finger size for pair, stack and tail"
-            }
-        }
-        if {[dict get $pair nf] != 1 || [dict get $stack nf] != 2 || [dict get $tail nf] != 2} {
-            error "the buffer's strip holds one finger for each pair device and two for stack and tail"
-        }
+        set strip_size [strip_size stscl_buf]
+        set type   [dict get $strip_size type]
+        set finger [dict get $strip_size finger]
+        set l      [dict get $strip_size l]
 
         begin_cell stscl_buf
         set keepout [frame keepout]

@@ -155,3 +155,18 @@ def test_sizes_match_schematic(cell):
                 assert model.startswith("cap_mim"), device
             assert int(entry["w"]) == round(width * 1000), device
             assert int(entry["l"]) == round(length * 1000), device
+
+
+# the shared strip of pair, stack and tail
+def test_strip_size_of_each_cell():
+    for cell in ("stscl_buf", "stscl_bias"):
+        assert accepted(f"slice::strip_size {cell}").split() == [
+            "type", "nfet_01v8_lvt", "finger", "4000", "l", "500"]
+
+
+@pytest.mark.parametrize("change", ["stack l 0.6", "tail w 6", "pair nf 2"])
+def test_strip_size_refuses_unequal_fingers(change):
+    role, key, value = change.split()
+    message = refused(f"dict set slice::sizes stscl_buf {role} {key} {value}; "
+                      f"slice::strip_size stscl_buf")
+    assert message.startswith("the strip of stscl_buf")

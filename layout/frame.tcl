@@ -74,6 +74,20 @@ namespace eval slice {
         vwire li $tap_y $strap_bottom $x [rule_nm li.1]
     }
 
+    # A strip's two tail gates onto the VN track and its VSS column down to
+    # the tap row; the tails are gates 5 and 7 and VSS column 6.
+    proc strip_tails {strip type l y0} {
+        set gate [dict get $strip gate]
+        foreach index {5 7} {
+            set pcy [gate_contact $type [dict get $gate $index] $l $y0 bottom]
+            if {$pcy != [frame vn]} {
+                error "a tail's gate contact sits at $pcy nm, off the VN track"
+            }
+            vias [dict get $gate $index] $pcy li m2 h
+        }
+        vss_drop [dict get $strip column 6] [lindex [dict get $strip strap 6] 0]
+    }
+
     # y of a track's centre
     proc track_y {name} {
         if {$name ni {vn vp chain_hi chain_lo}} {

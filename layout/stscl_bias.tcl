@@ -22,17 +22,8 @@ namespace eval slice {
         set gate   [dict get $strip gate]
         set top    [dict get $strip top]
 
-        # tails on VN
-        foreach index {5 7} {
-            set pcy [gate_contact $type [dict get $gate $index] $l $y0 bottom]
-            if {$pcy != [frame vn]} {
-                error "a tail's gate contact sits at $pcy nm, off the VN track"
-            }
-            vias [dict get $gate $index] $pcy li m2 h
-        }
-
-        # VSS column down to the tap row
-        vss_drop [dict get $column 6] [lindex [dict get $strip strap 6] 0]
+        # tails on VN, VSS to the tap row
+        strip_tails $strip $type $l $y0
 
         # pair and stack gates to VDD
         foreach index {1 3 9} {

@@ -51,17 +51,8 @@ namespace eval slice {
             vwire li [lindex [dict get $strip strap $out] 1] [expr {$jog + $half}] $ox [rule_nm li.1]
         }
 
-        # tails on VN
-        foreach index {5 7} {
-            set pcy [gate_contact $type [dict get $gate $index] $l $y0 bottom]
-            if {$pcy != [frame vn]} {
-                error "the tail's gate contact sits at $pcy nm, off the VN track"
-            }
-            vias [dict get $gate $index] $pcy li m2 h
-        }
-
-        # VSS column down to the tap row
-        vss_drop [dict get $column 6] [lindex [dict get $strip strap 6] 0]
+        # tails on VN, VSS to the tap row
+        strip_tails $strip $type $l $y0
 
         # stack gates to VDD
         set stack_y [gate_contact $type [dict get $gate 3] $l $top top "" 0 h]

@@ -46,6 +46,7 @@ and every row, cell and fault of the specification not built yet.
 | `cells/`    | CDL schematics, one per cell                                         |
 | `lef/`      | committed LEF abstracts, rebuilt and compared on every run           |
 | `benches/`  | ngspice decks and scripts that sign-off runs as benches              |
+| `analysis/` | studies run on the schematics (bias start-up, VP window)             |
 | `signoff/`  | `stscl.toml`, the locked `stscl.limits.toml`, and `pending`          |
 | `tests/`    | unit tests; `tests/cases` holds own inputs, `tests/fixtures` files taken from elsewhere |
-| `doc/`      | slice frame and the project's design review table                    |
+| `doc/`      | slice frame (`slice_frame.rst`) and the design review table (`design_review.rst`) |

@@ -245,7 +245,7 @@ and metal4 over the extent of the capacitors and their stacks in ``stscl_bias`` 
 8 Cells as built
 ================
 
-The sizes below are those of ``build/lef/*.lef`` after the build of section 9.
+The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at commit ``47c5a9d``, and are unchanged since.
 
 .. list-table::
    :header-rows: 1

@@ -297,22 +297,32 @@ namespace eval slice {
         return [expr {2 * [end_diffusion] + $gates * $l + ($gates - 1) * [inner_diffusion]}]
     }
 
-    # A column of contact squares at x between y1 and y2 (outer edges).
-    # Returns the bottom and top of the column.
-    proc cut_column {layer x y1 y2} {
+    # Contact squares in a line along h or v, centred at "at" across it,
+    # between low and high (outer edges). Returns the first and last edge.
+    proc cut_row {layer along at low high} {
         set size [cut_size licon]
+        set half [expr {$size / 2}]
         set space [rule_nm licon.2]
-        set count [expr {($y2 - $y1 + $space) / ($size + $space)}]
+        set count [expr {($high - $low + $space) / ($size + $space)}]
         if {$count < 1} {
-            error "no room for a contact between $y1 and $y2 nm"
+            error "no room for a contact between $low and $high nm"
         }
         set used [expr {$count * $size + ($count - 1) * $space}]
-        set start [expr {$y1 + [snap [expr {($y2 - $y1 - $used) / 2}]]}]
+        set start [expr {$low + [snap [expr {($high - $low - $used) / 2}]]}]
         for {set n 0} {$n < $count} {incr n} {
-            set bottom [expr {$start + $n * ($size + $space)}]
-            rect $layer [expr {$x - $size / 2}] $bottom [expr {$x + $size / 2}] [expr {$bottom + $size}]
+            set near [expr {$start + $n * ($size + $space)}]
+            if {$along eq "h"} {
+                rect $layer $near [expr {$at - $half}] [expr {$near + $size}] [expr {$at + $half}]
+            } else {
+                rect $layer [expr {$at - $half}] $near [expr {$at + $half}] [expr {$near + $size}]
+            }
         }
         return [list $start [expr {$start + $used}]]
+    }
+
+    # a column of contact squares at x between y1 and y2
+    proc cut_column {layer x y1 y2} {
+        return [cut_row $layer v $x $y1 $y2]
     }
 
     # A row of transistors sharing one diffusion, gates vertical. items
@@ -422,28 +432,16 @@ namespace eval slice {
         }
         rect [dict get $layers diff] $x1 $y1 $x2 $y2
         set end [rule_nm licon.7]
-        set space [rule_nm licon.2]
         set margin [rule_nm li.5]
+        set contact [dict get $layers contact]
         if {$x2 - $x1 >= $y2 - $y1} {
             set cy [expr {($y1 + $y2) / 2}]
-            set count [expr {($x2 - $x1 - 2 * $end + $space) / ($size + $space)}]
-            set used [expr {$count * $size + ($count - 1) * $space}]
-            set start [expr {$x1 + [snap [expr {($x2 - $x1 - $used) / 2}]]}]
-            for {set n 0} {$n < $count} {incr n} {
-                set left [expr {$start + $n * ($size + $space)}]
-                rect [dict get $layers contact] $left [expr {$cy - $half}] [expr {$left + $size}] [expr {$cy + $half}]
-            }
-            set strap [list [expr {$start - $margin}] [expr {$cy - $half}] [expr {$start + $used + $margin}] [expr {$cy + $half}]]
+            lassign [cut_row $contact h $cy [expr {$x1 + $end}] [expr {$x2 - $end}]] start stop
+            set strap [list [expr {$start - $margin}] [expr {$cy - $half}] [expr {$stop + $margin}] [expr {$cy + $half}]]
         } else {
             set cx [expr {($x1 + $x2) / 2}]
-            set count [expr {($y2 - $y1 - 2 * $end + $space) / ($size + $space)}]
-            set used [expr {$count * $size + ($count - 1) * $space}]
-            set start [expr {$y1 + [snap [expr {($y2 - $y1 - $used) / 2}]]}]
-            for {set n 0} {$n < $count} {incr n} {
-                set bottom [expr {$start + $n * ($size + $space)}]
-                rect [dict get $layers contact] [expr {$cx - $half}] $bottom [expr {$cx + $half}] [expr {$bottom + $size}]
-            }
-            set strap [list [expr {$cx - $half}] [expr {$start - $margin}] [expr {$cx + $half}] [expr {$start + $used + $margin}]]
+            lassign [cut_row $contact v $cx [expr {$y1 + $end}] [expr {$y2 - $end}]] start stop
+            set strap [list [expr {$cx - $half}] [expr {$start - $margin}] [expr {$cx + $half}] [expr {$stop + $margin}]]
         }
         rect li {*}$strap
         return $strap

@@ -63,7 +63,11 @@ namespace eval slice {
         set pitch [expr {2 * ($size + [rule_nm ct.2])}]
         set cy [frame vss_contact]
         rect li $s1 [expr {$cy - $size / 2}] $s2 $t2
-        for {set x [expr {$s1 + $size / 2}]} {$x + $size / 2 <= $s2} {incr x $pitch} {
+
+        # each contact's metal1 pad stays inside x1 to x2
+        set reach [expr {[lindex [pad_size m1 mcon h] 0] / 2}]
+        set first [expr {max($s1 + $size / 2, $x1 + $reach)}]
+        for {set x $first} {$x + $size / 2 <= $s2 && $x + $reach <= $x2} {incr x $pitch} {
             vias $x $cy li m1 h
         }
     }
@@ -74,18 +78,84 @@ namespace eval slice {
         vwire li $tap_y $strap_bottom $x [rule_nm li.1]
     }
 
-    # A strip's two tail gates onto the VN track and its VSS column down to
-    # the tap row; the tails are gates 5 and 7 and VSS column 6.
-    proc strip_tails {strip type l y0} {
+    # One side of a strip, from the pair's source column to the centre VSS
+    # column. Stack fingers alternate between the nets source and middle,
+    # tail fingers between middle and VSS, so odd counts end on VSS.
+    proc strip_side {source middle stack_fingers tail_fingers} {
+        if {$stack_fingers % 2 == 0 || $tail_fingers % 2 == 0} {
+            error "a strip side needs odd stack and tail finger counts, not $stack_fingers and $tail_fingers"
+        }
+        set items [list $source]
+        for {set n 1} {$n <= $stack_fingers} {incr n} {
+            lappend items VDD [expr {$n % 2 ? $middle : $source}]
+        }
+        for {set n 1} {$n <= $tail_fingers} {incr n} {
+            lappend items VN [expr {$n % 2 ? "VSS" : $middle}]
+        }
+        return $items
+    }
+
+    # Leading items, a side and its mirror image about the centre column.
+    # Returns the items and the centre column's index.
+    proc mirrored {lead side} {
+        set items [concat $lead $side [lreverse [lrange $side 0 end-1]]]
+        return [list $items [expr {[llength $lead] + [llength $side] - 1}]]
+    }
+
+    # indices of a strip's columns (parity 0) or gates (parity 1) on a net
+    proc strip_where {items net parity} {
+        set found {}
+        for {set index $parity} {$index < [llength $items]} {incr index 2} {
+            if {[lindex $items $index] eq $net} {
+                lappend found $index
+            }
+        }
+        return $found
+    }
+
+    # A strip's tail gates onto the VN track and its VSS columns down to the
+    # tap row.
+    proc strip_tails {strip items type l y0} {
         set gate [dict get $strip gate]
-        foreach index {5 7} {
+        foreach index [strip_where $items VN 1] {
             set pcy [gate_contact $type [dict get $gate $index] $l $y0 bottom]
             if {$pcy != [frame vn]} {
                 error "a tail's gate contact sits at $pcy nm, off the VN track"
             }
             vias [dict get $gate $index] $pcy li m2 h
         }
-        vss_drop [dict get $strip column 6] [lindex [dict get $strip strap 6] 0]
+        foreach index [strip_where $items VSS 0] {
+            vss_drop [dict get $strip column $index] [lindex [dict get $strip strap $index] 0]
+        }
+    }
+
+    # Columns of one net joined by a metal1 run at y
+    proc strip_join {strip items net y} {
+        set columns [strip_where $items $net 0]
+        set wire [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
+        foreach index $columns {
+            vias [dict get $strip column $index] $y li m1 h
+        }
+        hwire m1 [dict get $strip column [lindex $columns 0]] [dict get $strip column [lindex $columns end]] $y $wire
+    }
+
+    # Gates on VDD contacted along the top and joined in li, which the
+    # centre column carries up to the VDD rail in metal1.
+    proc strip_vdd_gates {strip items centre type l {lialong h}} {
+        set gate [dict get $strip gate]
+        set top  [dict get $strip top]
+        set indices [strip_where $items VDD 1]
+        foreach index $indices {
+            set y [gate_contact $type [dict get $gate $index] $l $top top "" 0 $lialong]
+        }
+        hwire li [dict get $gate [lindex $indices 0]] [dict get $gate [lindex $indices end]] $y [rule_nm li.1]
+        if {[lindex $items $centre] ne "VSS"} {
+            error "the strip's centre column is not VSS"
+        }
+        set x [dict get $strip column $centre]
+        vias $x $y li m1 v
+        vwire m1 $y [expr {[frame height] - [frame rail]}] $x [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
+        return $y
     }
 
     # y of a track's centre

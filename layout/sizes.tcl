@@ -43,7 +43,8 @@ namespace eval slice {
     }
 
     # One finger size for a strip of pair, stack and tail, which share a
-    # diffusion: one finger for the pair device, two each for stack and tail.
+    # diffusion: one pair finger on each side, and an odd number of stack
+    # fingers and of tail fingers on each side of the centre column.
     proc strip_size {cell} {
         set pair   [size $cell pair]
         set stack  [size $cell stack]
@@ -56,9 +57,15 @@ namespace eval slice {
                 error "the strip of $cell needs one finger size for pair, stack and tail"
             }
         }
-        if {[dict get $pair nf] != 1 || [dict get $stack nf] != 2 || [dict get $tail nf] != 2} {
-            error "the strip of $cell holds one pair finger and two each of stack and tail"
+        if {[dict get $pair nf] != 1} {
+            error "the strip of $cell holds one pair finger on each side"
         }
-        return [dict create type $type finger $finger l $l]
+        foreach role {stack tail} part [list $stack $tail] {
+            if {[dict get $part nf] % 4 != 2} {
+                error "the strip of $cell needs an odd number of $role fingers on each side, not [dict get $part nf] in all"
+            }
+        }
+        return [dict create type $type finger $finger l $l \
+            stack_sides [expr {[dict get $stack nf] / 2}] tail_sides [expr {[dict get $tail nf] / 2}]]
     }
 }

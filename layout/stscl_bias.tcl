@@ -5,43 +5,35 @@
 namespace eval slice {
 
     # A gate's stack on one diffusion, mirrored about its VSS column:
-    # top | pair | n1 | stack | n2 | tail | VSS | tail | n2 | stack | n1.
-    # The pair and stack gates are tied to VDD, the tails to VN. Returns the
-    # top column's x.
+    # top | pair | n1 | stack | n2 | tail | VSS | tail | n2 | stack | n1
+    # with the gate's own stack and tail finger counts. The pair and stack
+    # gates are tied to VDD, the tails to VN. Returns the top column's x.
     proc replica {x0} {
         set strip_size [strip_size stscl_bias]
         set type   [dict get $strip_size type]
         set finger [dict get $strip_size finger]
         set l      [dict get $strip_size l]
-        set height [frame height]
-        set wire [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
+        set side   [strip_side N1 N2 [dict get $strip_size stack_sides] [dict get $strip_size tail_sides]]
+        lassign [mirrored {TOP VDD} $side] items centre
 
         set y0 [expr {[frame chain_centre] - $finger / 2}]
-        set strip [fet_strip $type $x0 $y0 $finger $l {TOP VDD N1 VDD N2 VN VSS VN N2 VDD N1}]
-        set column [dict get $strip column]
-        set gate   [dict get $strip gate]
-        set top    [dict get $strip top]
+        set strip [fet_strip $type $x0 $y0 $finger $l $items]
+        set top [dict get $strip top]
 
-        # tails on VN, VSS to the tap row
-        strip_tails $strip $type $l $y0
-
-        # pair and stack gates to VDD
-        foreach index {1 3 9} {
-            set vdd_y [gate_contact $type [dict get $gate $index] $l $top top]
-        }
-        hwire li [dict get $gate 1] [dict get $gate 9] $vdd_y [rule_nm li.1]
-        set centre [dict get $column 6]
-        vias $centre $vdd_y li m1 v
-        vwire m1 $vdd_y [expr {$height - [frame rail]}] $centre $wire
+        # tails on VN, VSS to the tap row, pair and stack gates to VDD
+        strip_tails $strip $items $type $l $y0
+        strip_vdd_gates $strip $items $centre $type $l v
 
         # inner nodes, joined across the strip
-        foreach {a b y} [list 4 8 [expr {$y0 + 930}] 2 10 [expr {$top - 820}]] {
-            foreach index [list $a $b] {
-                vias [dict get $column $index] $y li m1 h
-            }
-            hwire m1 [dict get $column $a] [dict get $column $b] $y $wire
-        }
-        return [dict get $column 0]
+        strip_join $strip $items N2 [expr {$y0 + 930}]
+        strip_join $strip $items N1 [expr {$top - 820}]
+        return [dict get $strip column 0]
+    }
+
+    # gates of a replica's strip
+    proc replica_gates {} {
+        set strip_size [strip_size stscl_bias]
+        return [expr {1 + 2 * ([dict get $strip_size stack_sides] + [dict get $strip_size tail_sides])}]
     }
 
     # An amplifier: two PMOS inputs in a VDD well over an NMOS mirror.
@@ -137,34 +129,37 @@ namespace eval slice {
         set wire    [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
         set plate   [rule_nm capm.3]
 
-        # Capacitors along x, centred. Each side keeps half the wide metal3
-        # spacing, so two such slices could abut.
+        # Devices from the left: VN amplifier under CC, VN replica with its
+        # top under CT, VP amplifier's output under CP, VP replica with its
+        # load at the right. The capacitors are placed as if centred in the
+        # least width that holds them, so each side keeps at least half the
+        # wide metal3 spacing and two such slices could abut.
         set span [expr {4 * $plate + [dict get $cap_cc w] + [rule_nm capm.2b] + [dict get $cap_ct w] \
                         + [rule_nm capm.2a] + [dict get $cap_cp w]}]
-        set width [sites_for [expr {$span + [rule_nm met3.3d]}]]
-        set cc_x [expr {[snap [expr {($width - $span) / 2}]] + $plate}]
+        set least [sites_for [expr {$span + [rule_nm met3.3d]}]]
+        set cc_x [expr {[snap [expr {($least - $span) / 2}]] + $plate}]
         set ct_x [expr {$cc_x + [dict get $cap_cc w] + 2 * $plate + [rule_nm capm.2b]}]
-        set cp_x [expr {$ct_x + [dict get $cap_ct w] + [rule_nm capm.2a]}]
+        set vn_amp_x 5000
+        set vn_amp [amplifier $vn_amp_x]
+        set vn_x0 [expr {$ct_x + 50}]
+        set vn_top [replica $vn_x0]
+        set replica_length [strip_length [replica_gates] [dict get [size stscl_bias pair] l]]
+        set vp_amp_x [snap [expr {max($vn_x0 + $replica_length + 1910, $ct_x + [dict get $cap_ct w] + [rule_nm capm.2a] + 310)}]]
+        set cp_x [expr {$vp_amp_x - 310}]
+        set vp_amp [amplifier $vp_amp_x]
 
         # stacks below the plates: the highest one sets the plates' floor
         set stack_y [expr {[frame vn] + [frame track] / 2 + [rule_nm met2.2] + [lindex [pad_size m2 {via1 via2} h] 1] / 2}]
         set island [lindex [pad_size m3 {via2 via3} h] 1]
         set cap_y [expr {$stack_y + $island / 2 + [rule_nm capm.2b] + $plate}]
 
-        # devices: VN amplifier under CC, VN replica's top under CT,
-        # VP amplifier's output under CP, VP replica with its load at the right
-        set vn_amp_x 5000
-        set vn_amp [amplifier $vn_amp_x]
-        set vn_top [replica [expr {$ct_x + 50}]]
-        set vp_amp_x [expr {$cp_x + 310}]
-        set vp_amp [amplifier $vp_amp_x]
+        # VP replica beyond the VP amplifier's well, and the slice's width
         set enclose [rule_nm difftap.8]
         set amp_right [expr {$vp_amp_x + [strip_length 2 [dict get [size stscl_bias amp_n] l]]}]
         set lowest [expr {$amp_right + 2 * $enclose + [rule_nm nwell.2a]}]
-        set highest [expr {$width - $keepout - [strip_length 5 [dict get [size stscl_bias pair] l]]}]
-        if {$lowest > $highest} {
-            error "no room for the VP replica between [expr {$lowest / 1000.0}] and [expr {$highest / 1000.0}] um"
-        }
+        set cap_end [expr {$cp_x + [dict get $cap_cp w] + $plate + [rule_nm met3.3d] / 2}]
+        set width [sites_for [expr {max($cap_end, $lowest + $replica_length + $keepout)}]]
+        set highest [expr {$width - $keepout - $replica_length}]
         set vp_x0 [snap [expr {($lowest + $highest) / 2}]]
         set vp_top [replica $vp_x0]
         set drain [load_pfet $load $vp_x0 left]

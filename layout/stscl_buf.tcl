@@ -4,15 +4,21 @@
 
 namespace eval slice {
 
-    # The NMOS devices share one diffusion, mirrored about the VSS column:
-    # Y_N | A | NS | stack | NT | tail | VSS | tail | NT | stack | NS | A_N | Y.
-    # Each load stands in its own well over the outer column that it drives.
+    # The NMOS devices share one diffusion, mirrored about a VSS column:
+    # Y_N | A | NS | stack | NT | tail | VSS | tail | NT | stack | NS | A_N | Y
+    # with one stack and one tail finger a side, more alternating between NS
+    # and NT or NT and VSS. Each load stands in its own well over the outer
+    # column that it drives.
     proc stscl_buf {} {
         set load  [size stscl_buf load]
         set strip_size [strip_size stscl_buf]
         set type   [dict get $strip_size type]
         set finger [dict get $strip_size finger]
         set l      [dict get $strip_size l]
+        set side   [strip_side NS NT [dict get $strip_size stack_sides] [dict get $strip_size tail_sides]]
+        lassign [mirrored {Y_N A} $side] items centre
+        lappend items A_N Y
+        set last   [expr {[llength $items] - 1}]
 
         begin_cell stscl_buf
         set keepout [frame keepout]
@@ -23,15 +29,14 @@ namespace eval slice {
 
         # NMOS strip, centred on the chain pair
         set y0 [expr {[frame chain_centre] - $finger / 2}]
-        set strip [fet_strip $type $keepout $y0 $finger $l \
-            {Y_N A NS VDD NT VN VSS VN NT VDD NS A_N Y}]
+        set strip [fet_strip $type $keepout $y0 $finger $l $items]
         set column [dict get $strip column]
         set gate   [dict get $strip gate]
         set top    [dict get $strip top]
 
         # width: the Y_N via clears A_N on the lower chain track
         set via_half [expr {[lindex [pad_size m2 via1 h] 0] / 2}]
-        set x_yn [expr {[dict get $gate 11] + 2 * $via_half + [rule_nm met2.2]}]
+        set x_yn [expr {[dict get $gate [expr {$last - 1}]] + 2 * $via_half + [rule_nm met2.2]}]
         set width [sites_for [expr {$x_yn + $via_half + $keepout}]]
 
         # loads over the strip's outer columns
@@ -40,7 +45,7 @@ namespace eval slice {
         set right_x0 [expr {$width - [frame well_side] - [rule_nm difftap.8] - $load_len}]
         set pair_pc [expr {$top + [contact_clearance n] + $half}]
         set jog [expr {$pair_pc + $half + [rule_nm li.5] + $ligap + $half}]
-        foreach x0 [list $left_x0 $right_x0] side {left right} out {0 12} {
+        foreach x0 [list $left_x0 $right_x0] side {left right} out [list 0 $last] {
             set drain [load_pfet $load $x0 $side]
             set dx [dict get $drain x]
             set ox [dict get $column $out]
@@ -51,19 +56,12 @@ namespace eval slice {
             vwire li [lindex [dict get $strip strap $out] 1] [expr {$jog + $half}] $ox [rule_nm li.1]
         }
 
-        # tails on VN, VSS to the tap row
-        strip_tails $strip $type $l $y0
-
-        # stack gates to VDD
-        set stack_y [gate_contact $type [dict get $gate 3] $l $top top "" 0 h]
-        gate_contact $type [dict get $gate 9] $l $top top "" 0 h
-        hwire li [dict get $gate 3] [dict get $gate 9] $stack_y [rule_nm li.1]
-        set centre [dict get $column 6]
-        vias $centre $stack_y li m1 v
-        vwire m1 $stack_y [expr {$height - [frame rail]}] $centre $wire
+        # tails on VN, VSS to the tap row, stack gates to VDD
+        strip_tails $strip $items $type $l $y0
+        strip_vdd_gates $strip $items $centre $type $l
 
         # inputs: li over each pair gate from its contact to the chain track
-        foreach index {1 11} track {chain_hi chain_lo} {
+        foreach index [list 1 [expr {$last - 1}]] track {chain_hi chain_lo} {
             set gx [dict get $gate $index]
             set pcy [gate_contact $type $gx $l $top top]
             set ty [track_y $track]
@@ -77,17 +75,13 @@ namespace eval slice {
         set run_ns [expr {$top - 820}]
 
         # tail and source nodes, joined across the strip
-        foreach {a b y} [list 4 8 $run_nt 2 10 $run_ns] {
-            foreach index [list $a $b] {
-                vias [dict get $column $index] $y li m1 h
-            }
-            hwire m1 [dict get $column $a] [dict get $column $b] $y $wire
-        }
+        strip_join $strip $items NT $run_nt
+        strip_join $strip $items NS $run_ns
 
         # outputs: Y from its column, Y_N across the strip to its own via
         set hi [track_y chain_hi]
         set lo [track_y chain_lo]
-        vias [dict get $column 12] $hi li m2 h
+        vias [dict get $column $last] $hi li m2 h
         vias [dict get $column 0] $run_yn li m1 v
         hwire m1 [dict get $column 0] $x_yn $run_yn $wire
         vwire m1 $run_yn $lo $x_yn $wire
@@ -99,8 +93,8 @@ namespace eval slice {
         frame_track vn 0 $width
         frame_track vp 0 $width
         set a_end   [expr {[dict get $gate 1] + $via_half}]
-        set a_n_end [expr {[dict get $gate 11] + $via_half}]
-        set y_start [expr {[dict get $column 12] - $via_half}]
+        set a_n_end [expr {[dict get $gate [expr {$last - 1}]] + $via_half}]
+        set y_start [expr {[dict get $column $last] - $via_half}]
         set y_n_start [expr {$x_yn - $via_half}]
         frame_track chain_hi 0 $a_end
         frame_track chain_hi $y_start $width

@@ -160,8 +160,14 @@ def test_sizes_match_schematic(cell):
 # the shared strip of pair, stack and tail
 def test_strip_size_of_each_cell():
     for cell in ("stscl_buf", "stscl_bias"):
-        assert accepted(f"slice::strip_size {cell}").split() == [
-            "type", "nfet_01v8_lvt", "finger", "4000", "l", "500"]
+        size = dict(zip(*[iter(accepted(f"slice::strip_size {cell}").split())] * 2))
+        table = {role: dict(zip(*[iter(accepted(f"slice::size {cell} {role}").split())] * 2))
+                 for role in ("pair", "stack", "tail")}
+        assert size["type"] == table["pair"]["type"] == "nfet_01v8_lvt"
+        assert size["finger"] == table["pair"]["w"]
+        assert size["l"] == table["pair"]["l"]
+        assert int(size["stack_sides"]) * 2 == int(table["stack"]["nf"])
+        assert int(size["tail_sides"]) * 2 == int(table["tail"]["nf"])
 
 
 @pytest.mark.parametrize("change", ["stack l 0.6", "tail w 6", "pair nf 2"])
@@ -170,3 +176,46 @@ def test_strip_size_refuses_unequal_fingers(change):
     message = refused(f"dict set slice::sizes stscl_buf {role} {key} {value}; "
                       f"slice::strip_size stscl_buf")
     assert message.startswith("the strip of stscl_buf")
+
+
+# an even count a side would end a side on the wrong net
+@pytest.mark.parametrize("role, w, nf", [("stack", 16, 4), ("tail", 32, 8)])
+def test_strip_size_refuses_even_fingers_a_side(role, w, nf):
+    message = refused(f"dict set slice::sizes stscl_buf {role} w {w}; "
+                      f"dict set slice::sizes stscl_buf {role} nf {nf}; slice::strip_size stscl_buf")
+    assert "odd number of " + role in message
+
+
+def test_strip_size_takes_three_fingers_a_side():
+    size = accepted("dict set slice::sizes stscl_buf stack w 24; dict set slice::sizes stscl_buf stack nf 6; "
+                    "dict set slice::sizes stscl_buf tail w 24; dict set slice::sizes stscl_buf tail nf 6; "
+                    "slice::strip_size stscl_buf").split()
+    assert size[-4:] == ["stack_sides", "3", "tail_sides", "3"]
+
+
+# the net of every column and gate of a strip
+def test_one_finger_a_side_is_the_drawn_strip():
+    items, centre = accepted("slice::mirrored {Y_N A} [slice::strip_side NS NT 1 1]").rsplit(" ", 1)
+    assert items.strip("{}").split() == "Y_N A NS VDD NT VN VSS VN NT VDD NS".split()
+    assert int(centre) == 6
+
+
+def test_three_fingers_a_side_alternate():
+    items = accepted("slice::strip_side NS NT 3 3").split()
+    assert items == "NS VDD NT VDD NS VDD NT VN VSS VN NT VN VSS".split()
+    joined, centre = accepted("slice::mirrored {TOP VDD} [slice::strip_side N1 N2 3 1]").rsplit(" ", 1)
+    joined = joined.strip("{}").split()
+    assert joined[:2] == ["TOP", "VDD"] and joined[int(centre)] == "VSS"
+    assert joined[2:int(centre) + 1] == joined[int(centre):][::-1]
+
+
+@pytest.mark.parametrize("counts", ["2 1", "1 2", "0 1"])
+def test_strip_side_refuses_even_counts(counts):
+    assert "odd" in refused(f"slice::strip_side NS NT {counts}")
+
+
+def test_strip_where_finds_columns_and_gates():
+    items = "Y_N A NS VDD NT VN VSS VN NT VDD NS A_N Y"
+    assert accepted(f"slice::strip_where {{{items}}} NT 0").split() == ["4", "8"]
+    assert accepted(f"slice::strip_where {{{items}}} VN 1").split() == ["5", "7"]
+    assert accepted(f"slice::strip_where {{{items}}} VN 0") == ""

@@ -11,16 +11,17 @@ VENV_OK  := .venv/.installed
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
+SPICE    := $(CELLS:%=build/extracted/%.spice)
 LAYOUT   := $(wildcard layout/*.tcl)
 
 export PDK_ROOT PDK
 
-.PHONY: all views layout abutment signoff test lef-update clean
+.PHONY: all views layout extract abutment signoff test lef-update clean
 
 # main job
 all: views abutment signoff
 
-views: layout
+views: layout extract
 
 # python environment
 $(VENV_OK): requirements.txt
@@ -37,6 +38,12 @@ $(GDS) $(LEF) &: $(LAYOUT)
 	    > build/magic/build.log 2>&1 || { tail -n 40 build/magic/build.log; exit 1; }
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
 
+# extracted netlists, the bias fixture of the cell benches among them
+extract: $(SPICE)
+
+$(SPICE) &: $(GDS) $(wildcard cells/*.cdl) signoff/stscl.toml
+	signoff extract signoff/stscl.toml $(CELLS)
+
 # committed LEF, renewed only on request
 lef-update: $(LEF)
 	cp $(LEF) lef/
@@ -47,7 +54,7 @@ abutment: build/gds/stscl_dly4.gds $(VENV_OK)
 	    --out build/abutment
 
 # sign-off
-signoff: layout
+signoff: layout extract $(VENV_OK)
 	signoff run signoff/stscl.toml
 
 # unit tests

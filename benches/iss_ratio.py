@@ -9,45 +9,18 @@ current, because the two bias slices sit at the same operating point.
 """
 
 import argparse
-import math
 import os
-import re
 import sys
 
-NAMES   = ("i_array", "i_lone", "i_ref")
-LINE    = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from printed import PrintedError as BenchError, read_printed  # noqa: E402
 
-
-class BenchError(Exception):
-    pass
+NAMES = ("i_array", "i_lone", "i_ref")
 
 
 # current file
 def read_currents(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"no current file {path}: the ngspice run wrote nothing")
-    values = {}
-    with open(path) as handle:
-        for number, text in enumerate(handle, 1):
-            if not text.strip():
-                continue
-            match = LINE.match(text)
-            if not match or match.group(1) not in NAMES:
-                raise BenchError(f"{path}:{number}: unparsed line {text.strip()!r}")
-            name, word = match.groups()
-            if name in values:
-                raise BenchError(f"{path}:{number}: {name} given twice")
-            try:
-                value = float(word)
-            except ValueError:
-                raise BenchError(f"{path}:{number}: {name} is not a number: {word!r}")
-            if not math.isfinite(value):
-                raise BenchError(f"{path}:{number}: {name} is not finite: {word!r}")
-            values[name] = value
-    missing = [name for name in NAMES if name not in values]
-    if missing:
-        raise BenchError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return read_printed(path, NAMES)
 
 
 # ratio

@@ -24,6 +24,7 @@ PORTS     = {"IBIAS": "ibias", "VREF": "vref", "A": "in_a", "A_N": "in_an", "Y":
 
 DECK = """* stscl_dly4 bias start-up, {corner} {vdd} V {ibias} A, {cpin} F on IBIAS
 .lib {models} {corner}
+.temp 25
 {cells}
 .param vdd = {vdd}
 .param vsw = {vsw}

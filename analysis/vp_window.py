@@ -19,6 +19,7 @@ VALUE  = re.compile(r"^\s*(vp|nx)\s*=\s*(\S+)\s*$")
 
 DECK = """* VP window, load W {width} um, {corner} {vdd} V {ibias} A
 .lib {models} {corner}
+.temp 25
 {cells}
 .param vdd = {vdd}
 .param vsw = {vsw}

@@ -16,7 +16,9 @@ or run that covers it. A cover marked *planned* does not exist yet, and the item
 in ``signoff/pending`` until it does.
 
 The figures in section 4 come from schematic-level runs of ``cells/*.cdl`` on the sky130A
-combined models at 25 C, with no mismatch (no seed applies). Each names its command and commit.
+combined models, with no mismatch (no seed applies). Each names its command and commit. The decks
+of those commits set no temperature, so they ran at ngspice's default of 27 C, not at the 25 C of
+the specification's corners. Later commits of both scripts run at 25 C.
 
 2 Findings of the first review
 ==============================

@@ -6,15 +6,15 @@
 .SUBCKT stscl_bias IBIAS VREF VN VP VDD VSS
 
 * VN replica, its top at the IBIAS pin
-XMNP  IBIAS  VDD  NN1  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.5
-XMNS  NN1    VDD  NN2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.5
-XMNT  NN2    VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.5
+XMNP  IBIAS  VDD  NN1  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
+XMNS  NN1    VDD  NN2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
+XMNT  NN2    VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
 
 * VP replica, a load over the same stack
 XMPL  NX     VP   VDD  NX   sky130_fd_pr__pfet_01v8      W=5 L=0.15
-XMPP  NX     VDD  NP1  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.5
-XMPS  NP1    VDD  NP2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.5
-XMPT  NP2    VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.5
+XMPP  NX     VDD  NP1  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
+XMPS  NP1    VDD  NP2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
+XMPT  NP2    VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
 
 * VN amplifier, output high while IBIAS sits above VREF
 XANA  NDN    IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8      W=1 L=0.15

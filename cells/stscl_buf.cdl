@@ -6,14 +6,14 @@
 .SUBCKT stscl_buf A A_N Y Y_N VN VP VDD VSS
 
 * input pair
-XMPA  Y_N  A    NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.5
-XMPB  Y    A_N  NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.5
+XMPA  Y_N  A    NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
+XMPB  Y    A_N  NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
 
 * always-on stack device, the latch clock device's twin
-XMST  NS   VDD  NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.5
+XMST  NS   VDD  NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
 
 * tail
-XMTL  NT   VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.5
+XMTL  NT   VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
 
 * loads, each with its bulk on its drain
 XMLA  Y    VP   VDD  Y    sky130_fd_pr__pfet_01v8      W=5 L=0.15

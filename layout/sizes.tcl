@@ -8,15 +8,15 @@ namespace eval slice {
     # and load are the replicas' MNP and MPP, MNS and MPS, MNT and MPT, MPL.
     variable sizes [dict create \
         stscl_buf [dict create \
-            pair    {type nfet_01v8_lvt  w 4   l 0.5   nf 1} \
-            stack   {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
-            tail    {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
+            pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            stack   {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
+            tail    {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
             load    {type pfet_01v8      w 5   l 0.15  nf 1} \
         ] \
         stscl_bias [dict create \
-            pair    {type nfet_01v8_lvt  w 4   l 0.5   nf 1} \
-            stack   {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
-            tail    {type nfet_01v8_lvt  w 8   l 0.5   nf 2} \
+            pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            stack   {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
+            tail    {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
             load    {type pfet_01v8      w 5   l 0.15  nf 1} \
             amp_p   {type pfet_01v8      w 1   l 0.15  nf 1} \
             amp_n   {type nfet_01v8_lvt  w 1   l 1     nf 1} \

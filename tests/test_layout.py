@@ -170,7 +170,7 @@ def test_strip_size_of_each_cell():
         assert int(size["tail_sides"]) * 2 == int(table["tail"]["nf"])
 
 
-@pytest.mark.parametrize("change", ["stack l 0.6", "tail w 6", "pair nf 2"])
+@pytest.mark.parametrize("change", ["stack l 0.65", "tail w 6", "pair nf 2"])
 def test_strip_size_refuses_unequal_fingers(change):
     role, key, value = change.split()
     message = refused(f"dict set slice::sizes stscl_buf {role} {key} {value}; "

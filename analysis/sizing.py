@@ -151,6 +151,33 @@ end
 """
 
 
+DECK_EXTRACTED = """* extracted stscl_dly4, capacitance of N1, {corner} {vdd} V {ibias}A
+.lib {models} {corner}
+.temp {temp}
+{supply}
+
+* 1 A of small-signal current into N1, none at DC
+iac    0      n1     dc 0 ac 1
+
+.control
+set num_threads = 1
+foreach level 1 0
+    alterparam state = $level
+    reset
+    op
+    let iss   = {tail_current}
+    let swing = v(n1) - v(n1_n)
+    print iss swing > op_{{$level}}.txt
+    ac lin 1 {frequency:g} {frequency:g}
+    let cl = imag(1 / v(n1)) / (2 * pi * {frequency:g})
+    let gl = real(1 / v(n1))
+    print cl gl > ac_{{$level}}.txt
+end
+.endc
+.end
+"""
+
+
 class SizingError(Exception):
     pass
 
@@ -185,7 +212,7 @@ class Sizing:
                 f"_l{self.length:g}_w{self.load_width:g}")
 
 
-PRESENT = Sizing(finger=4, stack_fingers=1, tail_fingers=1, length=0.5, load_width=5)
+FIRST = Sizing(finger=4, stack_fingers=1, tail_fingers=1, length=0.5, load_width=5)
 
 
 @dataclass(frozen=True)
@@ -436,6 +463,58 @@ def run_late_rules(sizings, base, array, args):
 
 
 # ---------------------------------------------------------------------------
+#  settling on the extracted array
+# ---------------------------------------------------------------------------
+
+# The body of the flat extracted stscl_dly4 at the top level, its ports
+# renamed to the bench's nets, and the names of the first buffer's tail
+# fingers. A finger may be drawn with its drain on either side, and ngspice
+# reports each finger's current as a magnitude, so they add as they stand.
+def extracted_top_level(path, ports=PORTS, tail_node="xb1_nt"):
+    if not os.path.isfile(path):
+        raise SizingError(f"no extracted netlist {path}: run make extract")
+    body, inside, names = [], False, None
+    for line in open(path):
+        words = line.split()
+        if words[:2] == [".subckt", "stscl_dly4"]:
+            inside, names = True, words[2:]
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "XxCcRr":
+            body.append(words)
+    if names is None:
+        raise SizingError(f"{path} holds no subcircuit stscl_dly4")
+    if sorted(names) != sorted(ports):
+        raise SizingError(f"{path}: stscl_dly4 has ports {' '.join(names)}, not {' '.join(sorted(ports))}")
+    lines, tails = [], []
+    for words in body:
+        lines.append(" ".join(ports.get(word, word) for word in words))
+        if words[0][0] in "Xx" and len(words) > 5 and words[5] == LVT and words[2].lower() == "vn" \
+                and {words[1], words[3]} == {tail_node, "VSS"}:
+            tails.append(words[0].lower())
+    if not tails:
+        raise SizingError(f"{path}: no tail finger on {tail_node}")
+    return "\n".join(lines), tails
+
+
+def tail_expression(tails):
+    return " + ".join(f"abs(@m.{name}.m{LVT}[id])" for name in tails)
+
+
+def run_extracted_settling(path, args):
+    array, tails = extracted_top_level(path)
+    folder = clear(os.path.join(args.out, "extracted"), ["op_1.txt", "op_0.txt", "ac_1.txt", "ac_0.txt"])
+    corner, vdd, ibias = SLOW
+    supply = SUPPLY.format(vdd=vdd, vsw=args.vsw, ibias=ibias, array=array)
+    text = DECK_EXTRACTED.format(corner=corner, vdd=vdd, ibias=ibias, models=spicerun.MODELS,
+                                 temp=TEMP, supply=supply, tail_current=tail_expression(tails),
+                                 frequency=FREQUENCY)
+    spicerun.run_deck(folder, text)
+    measured = read_settling(folder, args.vsw)
+    return measured, settling(measured["iss"], measured["cl"], args.vsw), len(tails)
+
+
+# ---------------------------------------------------------------------------
 #  table
 # ---------------------------------------------------------------------------
 
@@ -545,7 +624,21 @@ def main(argv=None):
     parser.add_argument("--out", default="build/analysis/sizing")
     parser.add_argument("--workers", type=int, default=min(2, spicerun.default_workers()))
     parser.add_argument("--all", action="store_true")
+    parser.add_argument("--extracted", help="settling alone, on this extracted stscl_dly4 netlist")
     args = parser.parse_args(argv)
+
+    if args.extracted:
+        try:
+            measured, verdict, fingers = run_extracted_settling(args.extracted, args)
+        except (spicerun.RunError, PrintedError, SizingError) as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        print(f"settling on {args.extracted} at {SLOW[0]}, {SLOW[1]} V, {TEMP} C, IBIAS {SLOW[2]}A, "
+              f"VSW {args.vsw:g} V, no mismatch, CL at {FREQUENCY:g} Hz")
+        print(f"  ISS {measured['iss'] * 1e9:.3f} nA ({fingers} tail fingers), CL "
+              f"{measured['cl'] * 1e15:.2f} fF, RL CL {verdict.value * 1e6:.2f} us "
+              f"(limit {SETTLE * 1e6:g} us): {'pass' if verdict.passed else 'fail'}")
+        return 0
 
     given = {name: getattr(args, name) for name in COEFFICIENTS}
     coefficients = given if any(value is not None for value in given.values()) else None
@@ -580,9 +673,9 @@ def main(argv=None):
     except SizingError as error:
         picked, failure = None, error
 
-    # rules 3 and 4 on the pick and the present sizing, or on every candidate
+    # rules 3 and 4 on the pick and the first release sizing, or on every candidate
     chosen = candidates if args.all else [row.sizing for row in [picked] if row]
-    late = list(dict.fromkeys(chosen + [PRESENT]))
+    late = list(dict.fromkeys(chosen + [FIRST]))
     try:
         results = run_late_rules(late, base, array, args)
         late_verdicts = {}
@@ -616,8 +709,8 @@ def main(argv=None):
     write_csv(path, rows, picked)
     print(f"\ntable written to {path}")
 
-    if not any(row.sizing == PRESENT for row in rows):
-        print("the present sizing is outside the candidate lists; rules 1 and 2 not run on it")
+    if not any(row.sizing == FIRST for row in rows):
+        print("the first release sizing is outside the candidate lists; rules 1 and 2 not run on it")
     if picked:
         size = footprint(picked.sizing)
         current = picked.rules["headroom_current"].value
@@ -632,8 +725,8 @@ def main(argv=None):
                   f"the earlier in the lists is kept")
         print_late_rules("pick", picked.sizing, results[picked.sizing],
                          late_verdicts[picked.sizing])
-    if PRESENT != (picked.sizing if picked else None):
-        print_late_rules("present sizing", PRESENT, results[PRESENT], late_verdicts[PRESENT])
+    if FIRST != (picked.sizing if picked else None):
+        print_late_rules("first release sizing", FIRST, results[FIRST], late_verdicts[FIRST])
     if failure:
         print(f"\nsizing: {failure}", file=sys.stderr)
         return 1

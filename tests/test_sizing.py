@@ -27,7 +27,7 @@ def row(size, current=4e-9, vn=0.15):
 
 
 # area against a written-out count
-def test_area_of_the_present_strip():
+def test_area_of_the_first_release_strip():
     # six gates at L 0.5: 0.57 + 6 x 0.5 + 5 x 0.28 = 4.97 um of strip,
     # 6.77 um with keep-out and via, 14.7 sites, so 15 sites of 0.46 um
     size = sizing.footprint(candidate(4, 1, 1, 0.5, 5))
@@ -244,6 +244,7 @@ def test_every_deck_runs_at_25_c():
         text = sizing.deck(template, size, "", "", sizing.SLOW, 0.2, drive=1,
                            tail_current=sizing.TAIL, frequency=sizing.FREQUENCY)
         assert "\n.temp 25\n" in text
+    assert "\n.temp {temp}\n" in sizing.DECK_EXTRACTED
 
 
 # result files
@@ -323,3 +324,46 @@ def test_old_results_are_removed_before_a_run(tmp_path):
     sizing.clear(str(tmp_path), ["headroom.txt"])
     with pytest.raises(PrintedError, match="no file"):
         sizing.read_headroom(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+#  Settling on the extracted array
+# ---------------------------------------------------------------------------
+
+EXTRACTED = """* stscl_dly4, extracted by Magic
+.subckt stscl_dly4 IBIAS VREF A A_N Y Y_N VDD VSS
+X1 xb1_nt vn VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.56 w=4 l=0.6
+X2 VSS vn xb1_nt VSS sky130_fd_pr__nfet_01v8_lvt ad=0.56 w=4 l=0.6
+X3 xb2_nt vn VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.56 w=4 l=0.6
+X4 xb1_ns A n1_n VSS sky130_fd_pr__nfet_01v8_lvt ad=0.56 w=4 l=0.6
+Cw0 A A_N 1e-16
+.ends stscl_dly4
+"""
+
+
+def test_extracted_array_comes_to_the_top_level(tmp_path):
+    path = tmp_path / "stscl_dly4.spice"
+    path.write_text(EXTRACTED)
+    text, tails = sizing.extracted_top_level(str(path))
+    assert tails == ["x1", "x2"]
+    assert "X4 xb1_ns in_a n1_n 0 " in text and "Cw0 in_a in_an 1e-16" in text
+    expression = sizing.tail_expression(tails)
+    assert expression == ("abs(@m.x1.msky130_fd_pr__nfet_01v8_lvt[id]) + "
+                          "abs(@m.x2.msky130_fd_pr__nfet_01v8_lvt[id])")
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED.replace("stscl_dly4 IBIAS", "stscl_buf IBIAS"), "no subcircuit"),
+    (EXTRACTED.replace(" VDD VSS\n", " VDD\n", 1), "has ports"),
+    (EXTRACTED.replace("xb1_nt", "xb9_nt"), "no tail finger"),
+])
+def test_bad_extracted_array_fails(tmp_path, text, message):
+    path = tmp_path / "stscl_dly4.spice"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.extracted_top_level(str(path))
+
+
+def test_missing_extracted_array_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="make extract"):
+        sizing.extracted_top_level(str(tmp_path / "absent.spice"))

@@ -359,7 +359,10 @@ def meets(row, binding):
     return all(row.rules[rule].passed for rule in binding)
 
 
-# least area, then the larger stack current, then the earlier candidate
+# Least area, then the larger stack current, then the larger noise-margin
+# margin where that rule was run, then the earlier candidate. Candidates
+# that differ in load width alone tie in the first two, and the load's gate
+# area then decides through the offset.
 def pick(rows, binding=BINDING):
     eligible = [row for row in rows if meets(row, binding)]
     if not eligible:
@@ -367,7 +370,11 @@ def pick(rows, binding=BINDING):
     least = min(footprint(row.sizing)["sites"] for row in eligible)
     smallest = [row for row in eligible if footprint(row.sizing)["sites"] == least]
     best = max(row.rules["headroom_current"].value for row in smallest)
-    return next(row for row in smallest if row.rules["headroom_current"].value >= best * (1 - TIE))
+    strongest = [row for row in smallest if row.rules["headroom_current"].value >= best * (1 - TIE)]
+    if all("noise_margin" in row.rules for row in strongest):
+        widest = max(row.rules["noise_margin"].value for row in strongest)
+        strongest = [row for row in strongest if row.rules["noise_margin"].value >= widest]
+    return strongest[0]
 
 
 # ---------------------------------------------------------------------------
@@ -721,8 +728,8 @@ def main(argv=None):
                  and footprint(row.sizing)["sites"] == size["sites"]
                  and abs(row.rules["headroom_current"].value - current) <= TIE * current]
         if twins:
-            print(f"  tied in area and stack current with {', '.join(twins)}; "
-                  f"the earlier in the lists is kept")
+            print(f"  tied in area and stack current with {', '.join(twins)}; the larger "
+                  f"noise-margin margin, or else the earlier in the lists, is kept")
         print_late_rules("pick", picked.sizing, results[picked.sizing],
                          late_verdicts[picked.sizing])
     if FIRST != (picked.sizing if picked else None):

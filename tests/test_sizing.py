@@ -184,6 +184,15 @@ def test_pick_keeps_the_earlier_of_equal_currents():
     assert sizing.pick(rows[::-1]).sizing == second
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_breaks_a_current_tie_by_the_noise_margin(order):
+    narrow, wide = candidate(4, 3, 3, 0.6, 4), candidate(4, 3, 3, 0.6, 5)
+    rows = [row(narrow, 3.53e-9), row(wide, 3.53e-9)]
+    rows[0].rules["noise_margin"] = sizing.Verdict(0.0285, 0.0, True)
+    rows[1].rules["noise_margin"] = sizing.Verdict(0.0306, 0.0, True)
+    assert sizing.pick(rows[::order], sizing.BINDING + ("noise_margin",)).sizing == wide
+
+
 def test_pick_fails_when_no_candidate_meets_the_rules():
     rows = [row(candidate(2, 1, 1, 0.5), 2e-9), row(candidate(4, 1, 1, 0.5), 5e-9, vn=0.25)]
     with pytest.raises(sizing.SizingError, match="no candidate of 2 meets"):

@@ -39,8 +39,11 @@ The findings of the architecture review are listed below with their status in th
      - serious
      - Every gate carries the latch's stack (``stscl_buf`` has the always-on device XMST).
        ``stscl_bias`` servoes VN until IBIAS flows through a stack replica whose top sits at VREF.
-     - Row ``iss_ratio`` on the extracted ``stscl_dly4`` (built). Rows ``delay_scaling`` and
-       ``swing_min``, and the device study's stack-current table (planned).
+       The sizing study widens the stack device and tail to 24/0.6 um so that the stack carries
+       3.53 IBIAS at ss, 0.3 V and VN stays 4 UT below VDD.
+     - Row ``iss_ratio`` on the extracted ``stscl_dly4``, the device study's stack-current table
+       and the headroom rules of the sizing study (built). Rows ``delay_scaling`` and
+       ``swing_min`` (planned).
    * - DR-2
      - CL read from Magic's capacitors misses the device charge, so formula_ratio reads about 4.
      - serious
@@ -63,9 +66,10 @@ The findings of the architecture review are listed below with their status in th
    * - DR-5
      - The load's current window shuts at -40 C and lies above 1 nA at 85 C.
      - serious
-     - None yet. The device study will publish the window per corner, supply and temperature.
-       Case R2-3 shows that the window rule of 4 UT cannot be met as written.
-     - The device study's window table and ``ratio_temperature`` (planned).
+     - The device study publishes the window per corner, supply and temperature. 0.1 nA and
+       1 nA both fit at tt and ss only at 25 C of the temperatures run, and the 4 UT window rule
+       fits no load (case R2-3).
+     - The device study's window table (built). ``ratio_temperature`` (planned).
    * - DR-6
      - A load well 0.64 um inside a slice edge is 0.45 um from a kit cell's VDD well.
      - serious
@@ -77,8 +81,10 @@ The findings of the architecture review are listed below with their status in th
    * - DR-7
      - An inverter of hd proportions in d2s falls in 14.1 us and rises in 2.2 us at ss, 0.3 V.
      - moderate
-     - None yet (``stscl_d2s`` is not drawn).
-     - Row ``ratio_duty`` at ss (planned).
+     - The device study measures the CMOS devices. The edges balance at one corner only: sized
+       equal at ss, 0.3 V (nfet_01v8_lvt at L = 0.5 um, Wp/Wn = 1.37), the nfet is 2.2 times
+       stronger at tt, 0.4 V. ``stscl_d2s`` is not drawn.
+     - The device study's CMOS table (built). Row ``ratio_duty`` at ss (planned).
    * - DR-8
      - The bias loops were to be judged on a lone cell, with 2.7 fF on VP against 51 fF in the
        macro.
@@ -139,10 +145,11 @@ the level stated, and its status is given.
    * - R2-3
      - No load width keeps VP 4 UT from either rail at both 1 nA and 0.1 nA.
      - still open, listed
-     - Holds (section 4.1). No width from 2 um to 20 um meets the rule at every point. The
-       sizing study replaces the fixed 4 UT by a limit on the replica's swing error, met by the
-       real amplifier at both currents. The rule stands in the pending row
-       ``deliverable:study:nm_regression``.
+     - Holds (section 4.1). No width from 2 um to 20 um meets the rule at every point, and the
+       device study finds no load from 1/0.15 um to 10/0.35 um that does. On the sized cells VP
+       comes within 65.9 mV of VDD at tt, 0.3 V, 0.1 nA (sizing study, section 6). The rule's
+       purpose is judged by the swing error of row ``bias_error``, whose pending row carries the
+       miss.
    * - R2-4
      - The generated Verilog of a divider with no reset stays at X for ever.
      - not built yet

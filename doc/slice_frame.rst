@@ -115,19 +115,19 @@ below.
      - ends
    * - A
      - chain high
-     - 0 to 1.195
+     - 0 to 1.245
      - over the A gate
    * - A_N
      - chain low
-     - 0 to 5.095
+     - 0 to 12.685
      - over the A_N gate
    * - Y
      - chain high
-     - 5.165 to 6.44
+     - 12.805 to 13.80
      - at the right edge, from the Y column
    * - Y_N
      - chain low
-     - 5.235 to 6.44
+     - 12.825 to 13.80
      - at the right edge, from a metal1 run that crosses the strip from the Y_N column
 
 ``stscl_bias`` has no chain pieces, and its chain heights hold no metal2.
@@ -201,15 +201,15 @@ The capacitors stand side by side over the devices of ``stscl_bias``, as listed 
      - metal3 shared with CP, VDD
    * - CP
      - 10 x 10
-     - 17.69 to 27.69
+     - 25.23 to 35.23
      - VP
      - metal3 shared with CT, VDD
 
 Every capm starts at y 2.81. The bottom plates enclose their capm by 0.14 (capm.3), so the IBIAS
-plate and the VDD plate are 1.20 apart (capm.2b), and CT and CP share theirs at 0.84 apart
-(capm.2a). Each top plate reaches its net through a metal4 tab down to a via stack below the
+plate and the VDD plate are 1.20 apart (capm.2b), and CT and CP share theirs at 8.38 apart, more
+than capm.2a, because CP stands over the VP amplifier beyond the VN replica. Each top plate reaches its net through a metal4 tab down to a via stack below the
 plates. The stacks land on the VN track (x 5.145), on the VN replica's IBIAS column (x 12.045)
-and on the VP amplifier's output column (x 18.145). The highest metal3 of a stack ends at y 1.47,
+and on the VP amplifier's output column (x 25.685). The highest metal3 of a stack ends at y 1.47,
 which keeps capm.2b to the plates. The IBIAS plate and the VDD plate rise in metal3 tabs to via2
 contacts at the top edge, the first into the IBIAS pin and the second through metal2 and via1
 into the VDD rail.
@@ -245,7 +245,7 @@ and metal4 over the extent of the capacitors and their stacks in ``stscl_bias`` 
 8 Cells as built
 ================
 
-The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at commit ``47c5a9d``, and are unchanged since.
+The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at commit ``6601c63``.
 
 .. list-table::
    :header-rows: 1
@@ -256,17 +256,18 @@ The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at 
      - sites
      - what sets the width
    * - ``stscl_buf``
-     - 6.44 x 13.60
-     - 14
-     - the NMOS strip of six gates and the Y_N via beside the A_N gate, inside the side keep-outs
+     - 13.80 x 13.60
+     - 30
+     - the NMOS strip of fourteen gates and the Y_N via beside the A_N gate, inside the side
+       keep-outs
    * - ``stscl_bias``
-     - 28.06 x 13.60
-     - 61
-     - the three capacitors in a row with their plate spacings, and at least 0.2 (half of
-       met3.3d) at either side, rounded up to whole sites
+     - 42.32 x 13.60
+     - 92
+     - the VN amplifier, the VN replica, the VP amplifier and the VP replica in a row, the last
+       one's contacts and their metal1 inside the side keep-out, rounded up to whole sites
    * - ``stscl_dly4``
-     - 54.74 x 13.60
-     - 119
+     - 98.44 x 13.60
+     - 214
      - ``stscl_bias``, four ``stscl_buf`` and the end strip of 0.92
 
 9 Building and checking

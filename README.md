@@ -13,7 +13,7 @@ Two commands do all of the set-up, each creating the Python 3.11 environment tha
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | builds every view (GDS and LEF from `layout/`), runs the DRC of `stscl_dly4` with kit cells against its edges, and runs `signoff run signoff/stscl.toml` |
+| `make`      | builds every view (GDS and LEF from `layout/`, netlists from `signoff extract`), runs the DRC of `stscl_dly4` with kit cells against its edges, and runs `signoff run signoff/stscl.toml` |
 | `make test` | runs the unit tests in `tests/`                                               |
 
 `make lef-update` copies the freshly built LEF files into `lef/`, where they are committed and
@@ -46,7 +46,7 @@ and every row, cell and fault of the specification not built yet.
 | `cells/`    | CDL schematics, one per cell                                         |
 | `lef/`      | committed LEF abstracts, rebuilt and compared on every run           |
 | `benches/`  | ngspice decks and scripts that sign-off runs as benches              |
-| `analysis/` | studies run on the schematics (bias start-up, VP window)             |
+| `analysis/` | studies (device sweep, mismatch regression, sizing, bias start-up, VP window) and the butterfly noise-margin bench |
 | `signoff/`  | `stscl.toml`, the locked `stscl.limits.toml`, and `pending`          |
 | `tests/`    | unit tests; `tests/cases` holds own inputs, `tests/fixtures` files taken from elsewhere |
-| `doc/`      | slice frame (`slice_frame.rst`) and the design review table (`design_review.rst`) |
+| `doc/`      | slice frame (`slice_frame.rst`), device study (`device_study.rst`), sizing (`sizing.rst`) and the design review table (`design_review.rst`) |

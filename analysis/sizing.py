@@ -151,33 +151,6 @@ end
 """
 
 
-DECK_EXTRACTED = """* extracted stscl_dly4, capacitance of N1, {corner} {vdd} V {ibias}A
-.lib {models} {corner}
-.temp {temp}
-{supply}
-
-* 1 A of small-signal current into N1, none at DC
-iac    0      n1     dc 0 ac 1
-
-.control
-set num_threads = 1
-foreach level 1 0
-    alterparam state = $level
-    reset
-    op
-    let iss   = {tail_current}
-    let swing = v(n1) - v(n1_n)
-    print iss swing > op_{{$level}}.txt
-    ac lin 1 {frequency:g} {frequency:g}
-    let cl = imag(1 / v(n1)) / (2 * pi * {frequency:g})
-    let gl = real(1 / v(n1))
-    print cl gl > ac_{{$level}}.txt
-end
-.endc
-.end
-"""
-
-
 class SizingError(Exception):
     pass
 
@@ -473,35 +446,25 @@ def run_late_rules(sizings, base, array, args):
 #  settling on the extracted array
 # ---------------------------------------------------------------------------
 
-# The body of the flat extracted stscl_dly4 at the top level, its ports
-# renamed to the bench's nets, and the names of the first buffer's tail
-# fingers. A finger may be drawn with its drain on either side, and ngspice
-# reports each finger's current as a magnitude, so they add as they stand.
+# The flat extracted stscl_dly4 at the top level, and the names of the first
+# buffer's tail fingers. A finger may be drawn with its drain on either side,
+# and ngspice reports each finger's current as a magnitude, so they add as
+# they stand.
 def extracted_top_level(path, ports=PORTS, tail_node="xb1_nt"):
     if not os.path.isfile(path):
         raise SizingError(f"no extracted netlist {path}: run make extract")
-    body, inside, names = [], False, None
-    for line in open(path):
-        words = line.split()
-        if words[:2] == [".subckt", "stscl_dly4"]:
-            inside, names = True, words[2:]
-        elif inside and words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0][0] in "XxCcRr":
-            body.append(words)
-    if names is None:
-        raise SizingError(f"{path} holds no subcircuit stscl_dly4")
-    if sorted(names) != sorted(ports):
-        raise SizingError(f"{path}: stscl_dly4 has ports {' '.join(names)}, not {' '.join(sorted(ports))}")
-    lines, tails = [], []
-    for words in body:
-        lines.append(" ".join(ports.get(word, word) for word in words))
-        if words[0][0] in "Xx" and len(words) > 5 and words[5] == LVT and words[2].lower() == "vn" \
-                and {words[1], words[3]} == {tail_node, "VSS"}:
+    try:
+        text = spicerun.top_level("stscl_dly4", ports, path)
+    except spicerun.RunError as error:
+        raise SizingError(str(error))
+    tails = []
+    for words in (line.split() for line in text.splitlines()):
+        if words[0][0] in "Xx" and len(words) > 5 and words[5] == LVT \
+                and words[2].lower() == "vn" and {words[1], words[3]} == {tail_node, ports["VSS"]}:
             tails.append(words[0].lower())
     if not tails:
         raise SizingError(f"{path}: no tail finger on {tail_node}")
-    return "\n".join(lines), tails
+    return text, tails
 
 
 def tail_expression(tails):
@@ -513,9 +476,10 @@ def run_extracted_settling(path, args):
     folder = clear(os.path.join(args.out, "extracted"), ["op_1.txt", "op_0.txt", "ac_1.txt", "ac_0.txt"])
     corner, vdd, ibias = SLOW
     supply = SUPPLY.format(vdd=vdd, vsw=args.vsw, ibias=ibias, array=array)
-    text = DECK_EXTRACTED.format(corner=corner, vdd=vdd, ibias=ibias, models=spicerun.MODELS,
-                                 temp=TEMP, supply=supply, tail_current=tail_expression(tails),
-                                 frequency=FREQUENCY)
+    text = DECK_SETTLING.format(label="extracted stscl_dly4", drive=1, corner=corner, vdd=vdd,
+                                ibias=ibias, models=spicerun.MODELS, temp=TEMP, cells="",
+                                supply=supply, tail_current=tail_expression(tails),
+                                frequency=FREQUENCY)
     spicerun.run_deck(folder, text)
     measured = read_settling(folder, args.vsw)
     return measured, settling(measured["iss"], measured["cl"], args.vsw), len(tails)

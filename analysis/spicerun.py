@@ -32,29 +32,29 @@ def schematic_text(replace=None):
     return text
 
 
-# a cell's instances laid out at the top level, its ports renamed
-def top_level(cell, ports):
-    path = os.path.join(ROOT, "cells", f"{cell}.cdl")
+# A cell's elements laid out at the top level, its ports renamed: the CDL
+# schematic's by default, or those of another netlist of the cell (an
+# extracted one, with capacitors and device parameters).
+def top_level(cell, ports, path=None):
+    kind = "netlist" if path else "schematic"
+    path = path or os.path.join(ROOT, "cells", f"{cell}.cdl")
     if not os.path.isfile(path):
-        raise RunError(f"no schematic {path}")
+        raise RunError(f"no {kind} {path}")
     body, inside, names = [], False, None
     for line in open(path):
         words = line.split()
-        if words[:2] == [".SUBCKT", cell]:
+        if [word.lower() for word in words[:2]] == [".subckt", cell]:
             inside, names = True, words[2:]
-        elif inside and words[:1] == [".ENDS"]:
+        elif inside and words[:1] and words[0].lower() == ".ends":
             inside = False
-        elif inside and words and words[0][0] in "Xx":
+        elif inside and words and words[0][0] in "XxCcRr":
             body.append(words)
     if names is None:
         raise RunError(f"{path} has no subcircuit {cell}")
     if sorted(ports) != sorted(names):
         raise RunError(f"{cell} has ports {' '.join(names)}, not {' '.join(sorted(ports))}")
-    lines = []
-    for words in body:
-        nets = [ports.get(word, word) for word in words[1:-1]]
-        lines.append(" ".join([words[0]] + nets + [words[-1]]))
-    return "\n".join(lines)
+    return "\n".join(" ".join([words[0]] + [ports.get(word, word) for word in words[1:]])
+                     for words in body)
 
 
 # one run: a deck in its own folder

@@ -253,7 +253,6 @@ def test_every_deck_runs_at_25_c():
         text = sizing.deck(template, size, "", "", sizing.SLOW, 0.2, drive=1,
                            tail_current=sizing.TAIL, frequency=sizing.FREQUENCY)
         assert "\n.temp 25\n" in text
-    assert "\n.temp {temp}\n" in sizing.DECK_EXTRACTED
 
 
 # result files
@@ -356,13 +355,14 @@ def test_extracted_array_comes_to_the_top_level(tmp_path):
     text, tails = sizing.extracted_top_level(str(path))
     assert tails == ["x1", "x2"]
     assert "X4 xb1_ns in_a n1_n 0 " in text and "Cw0 in_a in_an 1e-16" in text
+    assert "vn 0 0 sky130_fd_pr__nfet_01v8_lvt" in text
     expression = sizing.tail_expression(tails)
     assert expression == ("abs(@m.x1.msky130_fd_pr__nfet_01v8_lvt[id]) + "
                           "abs(@m.x2.msky130_fd_pr__nfet_01v8_lvt[id])")
 
 
 @pytest.mark.parametrize("text, message", [
-    (EXTRACTED.replace("stscl_dly4 IBIAS", "stscl_buf IBIAS"), "no subcircuit"),
+    (EXTRACTED.replace("stscl_dly4 IBIAS", "stscl_buf IBIAS"), "no subcircuit stscl_dly4"),
     (EXTRACTED.replace(" VDD VSS\n", " VDD\n", 1), "has ports"),
     (EXTRACTED.replace("xb1_nt", "xb9_nt"), "no tail finger"),
 ])

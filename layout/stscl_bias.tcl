@@ -10,11 +10,8 @@ namespace eval slice {
     # gates are tied to VDD, the tails to VN. Returns the top column's x.
     proc replica {x0} {
         set strip_size [strip_size stscl_bias]
-        set type   [dict get $strip_size type]
-        set finger [dict get $strip_size finger]
-        set l      [dict get $strip_size l]
-        set side   [strip_side N1 N2 [dict get $strip_size stack_sides] [dict get $strip_size tail_sides]]
-        lassign [mirrored {TOP VDD} $side] items centre
+        dict with strip_size {}
+        lassign [mirrored {TOP VDD} [strip_side N1 N2 $stack_sides $tail_sides]] items centre
 
         set y0 [expr {[frame chain_centre] - $finger / 2}]
         set strip [fet_strip $type $x0 $y0 $finger $l $items]

@@ -12,11 +12,8 @@ namespace eval slice {
     proc stscl_buf {} {
         set load  [size stscl_buf load]
         set strip_size [strip_size stscl_buf]
-        set type   [dict get $strip_size type]
-        set finger [dict get $strip_size finger]
-        set l      [dict get $strip_size l]
-        set side   [strip_side NS NT [dict get $strip_size stack_sides] [dict get $strip_size tail_sides]]
-        lassign [mirrored {Y_N A} $side] items centre
+        dict with strip_size {}
+        lassign [mirrored {Y_N A} [strip_side NS NT $stack_sides $tail_sides]] items centre
         lappend items A_N Y
         set last   [expr {[llength $items] - 1}]
 

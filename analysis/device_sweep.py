@@ -193,8 +193,8 @@ def vgs_lines(prefix, entries):
 
 
 # The candidates, then stack and tail widened under the first candidate's
-# pair, then the layout strip's family (one pair finger, two each for stack
-# and tail, one length).
+# pair, then the first release's strip family (one pair finger, two each
+# for stack and tail, one length).
 def stack_candidates(candidates):
     entries = [("candidate",) + tuple(sizes) for sizes in candidates]
     pair = candidates[0][0]

@@ -57,8 +57,8 @@ COEFFICIENTS  = ("cn", "cb", "cp", "n", "k_os")
 
 # Candidates whose stack currents differ by less than this share count as
 # tied, so that solver noise between two decks of the same stack (candidates
-# that differ in load width only) does not decide the pick. The earlier
-# candidate in the listed order then wins.
+# that differ in load width only) does not decide the pick. The pick then
+# goes by the noise-margin margin, or by the listed order.
 TIE = 1e-6
 
 LVT   = "sky130_fd_pr__nfet_01v8_lvt"

@@ -13,15 +13,17 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 SPICE    := $(CELLS:%=build/extracted/%.spice)
 LAYOUT   := $(wildcard layout/*.tcl)
+LIBS     := stscl__tt_025C_0v40.lib stscl__ss_025C_0v30.lib
+MODELS   := stscl_buf
 
 export PDK_ROOT PDK
 
-.PHONY: all views layout extract abutment signoff test lef-update clean
+.PHONY: all views layout extract lib verilog abutment signoff test lef-update lib-update clean
 
 # main job
 all: views abutment signoff
 
-views: layout extract
+views: layout extract lib verilog
 
 # python environment
 $(VENV_OK): requirements.txt
@@ -48,13 +50,31 @@ $(SPICE) &: $(GDS) $(wildcard cells/*.cdl) signoff/stscl.toml
 lef-update: $(LEF)
 	cp $(LEF) lef/
 
+# Liberty from the extracted netlists, renewed in lib/ only on request
+lib: $(LIBS:%=build/lib/%)
+
+$(LIBS:%=build/lib/%) &: build/extracted/stscl_buf.spice build/extracted/stscl_bias.spice \
+        $(wildcard char/*.py) signoff/stscl.toml $(VENV_OK)
+	$(PYTHON) char/characterise.py --lib-dir build/lib --out build/char
+
+lib-update: lib
+	cp $(LIBS:%=build/lib/%) lib/
+	$(PYTHON) verilog/generate.py --out verilog
+
+# Verilog models from the committed Liberty
+verilog: $(MODELS:%=build/verilog/%.v)
+
+$(MODELS:%=build/verilog/%.v) &: $(LIBS:%=lib/%) verilog/generate.py signoff/stscl.toml $(VENV_OK)
+	mkdir -p build/verilog
+	$(PYTHON) verilog/generate.py --out build/verilog
+
 # array against kit cells, with the kit's own DRC deck
 abutment: build/gds/stscl_dly4.gds $(VENV_OK)
 	$(PYTHON) layout/abut_drc.py --gds build/gds/stscl_dly4.gds --cell stscl_dly4 \
 	    --out build/abutment
 
 # sign-off
-signoff: layout extract $(VENV_OK)
+signoff: layout extract lib verilog $(VENV_OK)
 	signoff run signoff/stscl.toml
 
 # unit tests

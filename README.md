@@ -4,7 +4,8 @@ Lastail builds a clock-generation macro for SKY130 from its own subthreshold sou
 (STSCL) slices. Every slice is drawn by a Magic Tcl procedure from a rule table, has a CDL
 schematic written apart from the layout, and abuts its neighbours in one row of fixed height. The
 first release holds the replica bias slice `stscl_bias`, the buffer and delay slice `stscl_buf`,
-and their first array `stscl_dly4` (the bias slice and four buffers).
+and their first array `stscl_dly4` (the bias slice and four buffers). `stscl_buf` has Liberty
+at the tt and ss corners and a Verilog model with specify delays.
 
 ## 1 Commands
 
@@ -13,11 +14,12 @@ Two commands do all of the set-up, each creating the Python 3.11 environment tha
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | builds every view (GDS and LEF from `layout/`, netlists from `signoff extract`), runs the DRC of `stscl_dly4` with kit cells against its edges, and runs `signoff run signoff/stscl.toml` |
+| `make`      | builds every view (GDS and LEF from `layout/`, netlists from `signoff extract`, Liberty from the characteriser, Verilog from the Liberty), runs the DRC of `stscl_dly4` with kit cells against its edges, and runs `signoff run signoff/stscl.toml` |
 | `make test` | runs the unit tests in `tests/`                                               |
 
-`make lef-update` copies the freshly built LEF files into `lef/`, where they are committed and
-compared with every rebuild. `.ci/run` installs what it uses, runs `make test` and `make`, prints
+`make lef-update` copies the freshly built LEF files into `lef/`, and `make lib-update` copies
+the freshly characterised Liberty files into `lib/` and writes the Verilog models in `verilog/`
+from them. All three views are committed and compared with every rebuild. `.ci/run` installs what it uses, runs `make test` and `make`, prints
 `signoff/pending`, and fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## 2 Tools
@@ -45,6 +47,9 @@ and every row, cell and fault of the specification not built yet.
 | `layout/`   | rule table, painters, slice frame, one procedure per cell, build driver, abutment DRC |
 | `cells/`    | CDL schematics, one per cell                                         |
 | `lef/`      | committed LEF abstracts, rebuilt and compared on every run           |
+| `char/`     | characteriser: ngspice runs of the extracted cell in its bias fixture, measurement, Liberty writer |
+| `lib/`      | committed Liberty, one file per corner, rebuilt and compared on every run |
+| `verilog/`  | Verilog models with specify blocks and their generator (`generate.py`)   |
 | `benches/`  | ngspice decks and scripts that sign-off runs as benches              |
 | `analysis/` | studies (device sweep, mismatch regression, sizing, bias start-up, VP window) and the butterfly noise-margin bench |
 | `signoff/`  | `stscl.toml`, the locked `stscl.limits.toml`, and `pending`          |

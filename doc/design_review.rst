@@ -42,14 +42,17 @@ The findings of the architecture review are listed below with their status in th
        The sizing study widens the stack device and tail to 24/0.6 um so that the stack carries
        3.53 IBIAS at ss, 0.3 V and VN stays 4 UT below VDD.
      - Row ``iss_ratio`` on the extracted ``stscl_dly4``, the device study's stack-current table
-       and the headroom rules of the sizing study (built). Rows ``delay_scaling`` and
-       ``swing_min`` (planned).
+       and the headroom rules of the sizing study (built). Row ``delay_scaling`` (built, misses
+       at ss with 7.24 against 8, see the delay study). Row ``swing_min`` (planned).
    * - DR-2
      - CL read from Magic's capacitors misses the device charge, so formula_ratio reads about 4.
      - serious
-     - None yet. CL will be the node's total capacitance from a small-signal run of the same
-       extracted netlist, with ISS measured in the same run.
-     - Rows ``delay_formula_1n`` and ``_100p``, and a unit test against a hand sum (planned).
+     - CL is the node's total capacitance from a small-signal run of the same extracted
+       netlist, in both static states, and ISS is the tail current measured in the same
+       transient (the delay bench, ``benches/delay.py``).
+     - Rows ``delay_formula_1n`` and ``_100p`` (built). ``tests/test_delay_bench.py`` holds the
+       CL measurement to the hand sum of a synthetic node, and the delay study compares the
+       measured CL of the real node with the sum of its parts.
    * - DR-3
      - The dfxbp_1 divider does not divide at ss, 0.3 V or tt, 0.4 V, so ripple_ratio passes idly.
      - serious
@@ -91,15 +94,18 @@ The findings of the architecture review are listed below with their status in th
      - moderate
      - Each loop's capacitor sits inside ``stscl_bias``. XCP (206 fF) is four times the macro's
        load on VP.
-     - Rows ``bias_startup`` and ``bias_overshoot`` with the extracted loads of ``stscl_dly4``
-       and of the macro (planned).
+     - Rows ``bias_startup`` and ``bias_overshoot`` (built). The bias bench
+       (``benches/bias.py``) hangs the extracted ``stscl_dly4`` less its bias slice, and a load
+       equal to the macro's (13 extracted buffers on VN, 9 of them on VP), on the extracted
+       ``stscl_bias`` and prints the worst of both. Every point misses with the present loops.
    * - DR-9
      - A gate-driven PMOS pair at a common mode of VDD - VSW gets about 0.1 V of VSG.
      - moderate
      - The amplifiers' PMOS inputs have their sources at VDD and no tail, so each sees a VSG of
-       VSW at every supply. Their current and each loop's start-up will be stated with the bias
-       bench. Section 4.3 lists what this choice leaves open.
-     - Rows ``bias_error``, ``bias_startup`` and ``bias_overshoot`` (planned).
+       VSW at every supply. Section 4.3 lists what this choice leaves open. The redesign of
+       ``stscl_bias`` answers it with an input stage whose current is a fixed multiple of IBIAS.
+     - Rows ``bias_error``, ``bias_startup`` and ``bias_overshoot`` (built). Every point misses
+       with the present amplifiers, and the pending rows carry the measured values.
    * - DR-10
      - Energy per output edge is 83 fJ to 138 fJ at 1 nA against a stretch row of 30 fJ.
      - moderate
@@ -300,3 +306,36 @@ are strong beside the tail's transconductance, and the preliminary Miller capaci
 not hold the VN loop at tt (section 4.2). Their short input devices (L = 0.15 um) give a low
 gain, which leaves the replica's swing error of section 4.1 at up to 35 mV against the 5 mV of
 ``bias_error``. Both belong to the bias bench and the sizing study.
+
+4.4 The bias bench against an operating point
+---------------------------------------------
+
+The bias bench's settled figures are held once to a second simulation.
+``.venv/bin/python analysis/cross_check.py bias`` (commit ``9cd6929``, no mismatch) runs the
+bench's own deck at tt, 0.3 V, 1 nA, 0 pF on the pin, with the ``stscl_dly4`` load and VN started
+at VDD, the one start at 1 nA that settles (in 276 us), and a DC operating point of the same
+circuit. The table below compares the end of the transient with the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - transient (V)
+     - operating point (V)
+   * - VN
+     - 0.1640
+     - 0.1639
+   * - VP
+     - 0.1389
+     - 0.1398
+   * - IBIAS pin
+     - 0.0860
+     - 0.0862
+   * - VP replica output
+     - 0.0822
+     - 0.0810
+
+The two agree within 1.3 mV against a limit of 3 mV. The pin sits 14 mV and the VP replica's
+output 18 to 19 mV below VREF, so ``bias.error_v`` of that run (18.2 mV) agrees in size and sense
+with the operating point (19.0 mV). An exchange of VN and VP, or an error of the wrong sign, would
+differ by more than 25 mV.

@@ -1,0 +1,127 @@
+..  ---------------------------------------------------------------------------
+..   characterisation.rst    Liberty and Verilog views of the STSCL cells
+..  ---------------------------------------------------------------------------
+
+======================================
+Characterisation of the STSCL cells
+======================================
+
+1 Design
+========
+
+The library's timing views come from ngspice runs of the netlist that ``signoff extract`` writes,
+so that the tables describe the same circuit that sign-off simulates. Each cell is driven inside
+its bias fixture, the extracted ``stscl_bias`` with 1 nA into its IBIAS pin and VREF at
+VDD - 0.20 V, on a supply of its own, so that VN and VP come from the real loops at each corner
+and the cell's own supply current is its tail current alone. The fixture, the pin levels and the
+legal input pairs are stated once, in the cell's entry of ``signoff/stscl.toml``, and the
+characteriser reads them from there.
+
+The views are listed below. ``make lib-update`` renews the committed files, and every build
+compares fresh copies with them (``rebuilt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - source
+   * - Liberty, tt, 25 C, 0.40 V
+     - ``lib/stscl__tt_025C_0v40.lib``
+     - ``char/characterise.py``
+   * - Liberty, ss, 25 C, 0.30 V
+     - ``lib/stscl__ss_025C_0v30.lib``
+     - ``char/characterise.py``
+   * - Verilog with specify
+     - ``verilog/CELL.v``
+     - ``verilog/generate.py``, from both Liberty files
+
+The first release characterises ``stscl_buf``. ``stscl_bias`` has no logic and ``stscl_dly4`` is
+a test array, so their benches (bias and delay) stand in for their logic.
+
+2 Method
+========
+
+Each grid point is one transient with a rise and a fall of the input pair. A and A_N move
+together as straight ramps between VDD - VSW and VDD. The grid and the definitions are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - quantity
+     - definition
+   * - input slew
+     - 1, 4 and 16 us, 20 to 80% of the input swing (the ramp lasts slew / 0.6)
+   * - load
+     - 2, 10 and 40 fF on each output
+   * - delay
+     - from the input's 50% point to the output's 50% point, each of its own swing; the
+       output's swing runs from its settled value before the edge to its settled value after
+   * - slew
+     - 20 to 80% of the output's settled swing
+   * - pin capacitance
+     - charge delivered by the input source over the edge, over the input swing, averaged over
+       every run
+   * - leakage
+     - VDD times the settled supply current in each input state
+   * - internal energy
+     - supply energy of an edge less leakage, less half of C VDD^2 for the load of each output
+
+The thresholds in the Liberty header (50% for delay, 20% and 80% for slew) are shares of each
+pin's STSCL swing, not of VDD. An edge whose output has not settled to 1% of its swing over the
+last tenth of its window fails the run.
+
+Because the tail current is constant, an edge draws almost no net charge from the supply. STA
+adds C VDD^2 / 2 for each switching net, so the internal energy that keeps the total right is
+negative. The whole cell's energy of an edge stands on the first output (Y), and Y_N carries
+none, so that it is counted once. The subtraction assumes equal loads on Y and Y_N, as the
+characterisation runs have.
+
+The Verilog generator writes each output's function and one specify path per arc, with delays as
+min:typ:max. Min and typ are the typical corner's table entry at the second slew and second load
+(4 us, 10 fF), and max is the slow corner's entry at the same point.
+
+3 Results
+=========
+
+The table below gives ``stscl_buf`` at the middle grid point (4 us, 10 fF), from the committed
+Liberty files, which ``make lib-update`` wrote at commit ``60545ea`` and which the run of
+``make all`` at commit ``9cd6929`` rebuilt with no entry changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 0.40 V
+     - ss, 0.30 V
+   * - delay A to Y, rise (ns)
+     - 2866
+     - 3838
+   * - delay A to Y, fall (ns)
+     - 3138
+     - 3646
+   * - slew of Y, rise (ns)
+     - 8528
+     - 10596
+   * - slew of Y, fall (ns)
+     - 1880
+     - 2791
+   * - capacitance of A, A_N (fF)
+     - 9.30, 10.49
+     - 9.68, 10.85
+   * - leakage (nW)
+     - 0.401
+     - 0.293
+   * - internal energy, rise, fall (fJ)
+     - -1.71, -1.92
+     - -1.41, -1.41
+
+In the same run signoff's ``arcs`` check simulated the cell again at each corner and passed all 64
+items. Its delays and slews lay within 1.6% of the tables, and its capacitance, leakage and energy
+figures within 2%. ``logic`` and ``liberty`` passed for ``stscl_buf`` at both corners.
+
+The rise slew is several times the fall slew. A rising output is charged by its load alone, whose
+current falls as the node nears VDD, while a falling output is pulled down by the whole tail
+current.

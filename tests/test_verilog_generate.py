@@ -76,6 +76,11 @@ def test_a_cell_without_ports_fails(tmp_path):
         generated(tmp_path, "")
 
 
+def test_a_garbled_configuration_fails(tmp_path):
+    with pytest.raises(generate.GenerateError, match="stscl.toml"):
+        generated(tmp_path, "[[cell]\nname = ")
+
+
 def test_a_missing_library_fails(tmp_path):
     with pytest.raises(generate.GenerateError, match="no Liberty"):
         generate.read_library(str(tmp_path / "none.lib"))

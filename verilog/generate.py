@@ -145,8 +145,11 @@ def module(name, ports, cell_typical, cell_slow, title):
 def cell_ports(config_path):
     if not os.path.isfile(config_path):
         raise GenerateError(f"no configuration {config_path}")
-    with open(config_path, "rb") as handle:
-        project = tomllib.load(handle)
+    try:
+        with open(config_path, "rb") as handle:
+            project = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise GenerateError(f"{config_path}: {error}")
     return {entry["name"]: entry["ports"].split() for entry in project.get("cell", [])
             if "ports" in entry}
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-#  cross_check.py    delay bench CL and bias bench error at one point
+#  cross_check.py    delay bench CL, bias error and loop margin at one point
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "analysis"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import bias  # noqa: E402
 import delay  # noqa: E402
+import loop  # noqa: E402
 import spicerun  # noqa: E402
 from printed import PrintedError, read_printed  # noqa: E402
 
@@ -35,6 +36,23 @@ EXTRINSIC      = (("g", "s", "cgso"), ("g", "d", "cgdo"), ("g", "b", "cgbo"),
 PARAMETERS     = INTRINSIC + tuple(name for _, _, name in EXTRINSIC) + ("vds",)
 REVERSED       = {"d": "s", "g": "g", "s": "d", "b": "b"}
 SENSED         = ("vn", "vp", "pin", "nx")
+STEP_UP        = 1.02
+STEP_EDGE      = 1e-3
+BEFORE         = 5
+AFTER          = 30
+TAIL_PERIODS   = 6
+SAMPLES        = 200
+SETTLED        = 0.10
+LEAST_STEP     = 1e-4
+FALLBACK_HZ    = 3e3
+
+# The present cell's VN step overshoots by 0.12 to 0.15 more than the
+# second-order figure of its margin (this check at tt, 0.3, 0.4 and 0.5 V,
+# 1 nA, on the cell extracted at 31c538e), as its loop gain has more than two
+# poles near the crossover, so the limit is 0.20. A margin off by 180 degrees
+# or that of a missing loop predicts 1, more than 0.5 from each of those
+# steps, and the VP loop's margin predicts nearly 0, more than 0.2 from them.
+LOOP_TOLERANCE = 0.20
 
 # sign-off's own ngspice settings, less its source path
 SPICEINIT = """set num_threads=1
@@ -70,6 +88,19 @@ let vp_op = v(vp)
 let pin_op = v(pin)
 let nx_op = v(xbias.nx)
 print vn_op vp_op pin_op nx_op > op.txt
+.endc
+.end
+"""
+
+
+LOOP_CONTROL = """.option reltol = 1e-5 abstol = 1e-15 vntol = 1e-8
+.control
+set num_threads = 1
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+wrdata wave.txt v(vn)
 .endc
 .end
 """
@@ -410,6 +441,126 @@ def print_bias(corner, vdd, ibias, cpin, run, spans, result):
 
 
 # ---------------------------------------------------------------------------
+#  Margin of the loop bench against a step response
+# ---------------------------------------------------------------------------
+
+# tan PM = 2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2), solved for zeta
+def damping(margin_deg):
+    margin = check_value(margin_deg, "phase margin")
+    if not 0 < margin < 90:
+        raise CrossCheckError(f"a margin of {margin:g} degrees has no second-order damping")
+    angle = math.radians(margin)
+    return math.sin(angle) / (2 * math.sqrt(math.cos(angle)))
+
+
+# A margin of zero or less stands for an unstable loop, which counts as
+# overshooting by the whole step.
+def second_order_overshoot(margin_deg):
+    margin = check_value(margin_deg, "phase margin")
+    if margin <= 0:
+        return 1.0
+    if margin >= 90:
+        return 0.0
+    zeta = damping(margin)
+    if zeta >= 1:
+        return 0.0
+    return math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+# Overshoot of VN past its new level, over the step. A response that is not
+# quiet before the step or still moves by a tenth of the step at the end
+# counts as 1, as an unstable loop does.
+def step_overshoot(time, value, step_at, period):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise CrossCheckError("the step response is not a finite waveform")
+    before = (time >= step_at - 2 * period) & (time <= step_at)
+    after = time >= step_at
+    tail = time >= time[-1] - TAIL_PERIODS * period
+    if before.sum() < 10 or tail.sum() < 10 or time[-1] < step_at + 2 * TAIL_PERIODS * period:
+        raise CrossCheckError("the step response has too few samples before or after the step")
+    start = float(np.interp(step_at, time, value))
+    final = float(np.mean(value[tail]))
+    step = final - start
+    quiet = max(np.ptp(value[before]), np.ptp(value[tail]))
+    if quiet > SETTLED * max(abs(step), LEAST_STEP):
+        return 1.0, step
+    if abs(step) < LEAST_STEP:
+        raise CrossCheckError(f"VN moves by {step * 1e3:.3f} mV on the step, less than "
+                              f"{LEAST_STEP * 1e3:.1f} mV")
+    beyond = (value[after] - final) * math.copysign(1.0, step)
+    return min(1.0, max(0.0, float(beyond.max())) / abs(step)), step
+
+
+def loop_rows(margin_deg, overshoot):
+    return [("VN overshoot", overshoot, second_order_overshoot(margin_deg))]
+
+
+# event times of the step: a few crossover periods before it, many after
+def step_plan(crossing_hz, ibias):
+    period = 1.0 / (crossing_hz if crossing_hz > 0 else FALLBACK_HZ * ibias / 1e-9)
+    step_at = BEFORE * period
+    return {"period": period, "step_at": step_at, "edge": STEP_EDGE * period,
+            "stop": step_at + AFTER * period, "step": period / SAMPLES}
+
+
+def check_loop(corner, vdd, ibias, cpin, netlist, buffer, out):
+    folder = os.path.abspath(os.path.join(out, f"loop_{corner}_{vdd:g}_{ibias}_{cpin}"))
+    environment = {"SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_HEADER": run_folder(folder, corner),
+                   "SIGNOFF_NETLIST": os.path.abspath(netlist), "SIGNOFF_DIR": folder,
+                   "SIGNOFF_IBIAS": ibias, "SIGNOFF_CPIN": cpin}
+    try:
+        setting = bias.settings(environment)
+        elements = loop.inline_cell(setting["netlist"])
+        load, _ = bias.macro_load(buffer)
+        ac_text = loop.deck(setting, elements, load, buffer, "vn")
+    except bias.BiasError as error:
+        raise CrossCheckError(str(error))
+
+    # the bench's VN deck first, whose crossover sets the time scale of the step
+    ac = spicerun.run_deck(os.path.join(folder, "ac"), ac_text)
+    try:
+        operating, figures = loop.read_loop(ac, "vn", setting["vref"])
+    except bias.BiasError as error:
+        raise CrossCheckError(str(error))
+    plan = step_plan(figures["crossing_hz"], setting["ibias"])
+    scale = (f"pwl(0 1 {plan['step_at']:.6g} 1 {plan['step_at'] + plan['edge']:.6g} "
+             f"{STEP_UP:g})")
+    tran_text = (loop.circuit(setting, elements, load, buffer, None, scale)
+                 + LOOP_CONTROL.format(step=plan["step"], stop=plan["stop"]))
+    tran = spicerun.run_deck(os.path.join(folder, "tran"), tran_text)
+    overshoot, step = read_step(tran, plan)
+    rows = loop_rows(figures["margin_deg"], overshoot)
+    return folder, figures, operating, step, compare(rows, LOOP_TOLERANCE, relative=False)
+
+
+# VN's overshoot and step in a transient run folder
+def read_step(folder, plan):
+    try:
+        bias.checked_log(folder)
+        data = delay.read_table(os.path.join(folder, "wave.txt"), "time", ["v(vn)"])
+    except (bias.BiasError, delay.DelayError) as error:
+        raise CrossCheckError(str(error))
+    if data[-1, 0] < plan["stop"] * (1 - 1e-6):
+        raise CrossCheckError(f"the step response ends at {data[-1, 0]:.4g} s, before its "
+                              f"stop at {plan['stop']:.4g} s")
+    return step_overshoot(data[:, 0], data[:, 1], plan["step_at"], plan["period"])
+
+
+def print_loop(corner, vdd, ibias, cpin, figures, operating, step, result):
+    print(f"loop: stscl_bias {corner} {vdd:g} V {ibias}A cpin {cpin}, macro load, no mismatch")
+    print(f"  VN loop from the loop bench's deck: margin {figures['margin_deg']:.1f} deg at "
+          f"{figures['crossing_hz']:.4g} Hz, DC gain {figures['dc_gain_db']:.1f} dB")
+    print(f"  operating point: VN {operating['vn']:.4f} V, VP {operating['vp']:.4f} V, "
+          f"pin {operating['pin']:.4f} V, nx {operating['nx']:.4f} V")
+    print(f"  IBIAS stepped up by {STEP_UP - 1:.0%} with the loops closed: VN moves by "
+          f"{step * 1e3:.3f} mV")
+    print_result(result, LOOP_TOLERANCE, "transient", "2nd order", 1.0, "difference",
+                 lambda value: f"{value:+.3f}")
+
+
+# ---------------------------------------------------------------------------
 #  Table and command line
 # ---------------------------------------------------------------------------
 
@@ -425,8 +576,8 @@ def print_result(result, tolerance, first, second, scale, deviation, style):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="one-point cross-checks of the delay and "
-                                                 "bias benches")
+    parser = argparse.ArgumentParser(description="one-point cross-checks of the delay, bias "
+                                                 "and loop benches")
     commands = parser.add_subparsers(dest="command", required=True)
     cl = commands.add_parser("cl", help="hand sum of n2's capacitance against the AC method")
     cl.add_argument("--corner", default="tt")
@@ -434,21 +585,34 @@ def main(argv=None):
     cl.add_argument("--ibias", default="1n")
     cl.add_argument("--netlist", default=ARRAY, help="extracted stscl_dly4 netlist")
     cl.add_argument("--out", default=OUT)
-    loop = commands.add_parser("bias", help="transient end values against an operating point")
-    loop.add_argument("--corner", default="tt")
-    loop.add_argument("--vdd", type=float, default=0.3)
-    loop.add_argument("--ibias", default="1n")
-    loop.add_argument("--cpin", default="0")
-    loop.add_argument("--netlist", default=SLICE, help="extracted stscl_bias netlist")
-    loop.add_argument("--array", default=ARRAY, help="extracted stscl_dly4 netlist")
-    loop.add_argument("--buffer", default=BUFFER, help="extracted stscl_buf netlist")
-    loop.add_argument("--out", default=OUT)
+    settle = commands.add_parser("bias", help="transient end values against an operating point")
+    settle.add_argument("--corner", default="tt")
+    settle.add_argument("--vdd", type=float, default=0.3)
+    settle.add_argument("--ibias", default="1n")
+    settle.add_argument("--cpin", default="0")
+    settle.add_argument("--netlist", default=SLICE, help="extracted stscl_bias netlist")
+    settle.add_argument("--array", default=ARRAY, help="extracted stscl_dly4 netlist")
+    settle.add_argument("--buffer", default=BUFFER, help="extracted stscl_buf netlist")
+    settle.add_argument("--out", default=OUT)
+    margin = commands.add_parser("loop", help="VN overshoot against the loop bench's margin")
+    margin.add_argument("--corner", default="tt")
+    margin.add_argument("--vdd", type=float, default=0.4)
+    margin.add_argument("--ibias", default="1n")
+    margin.add_argument("--cpin", default="0")
+    margin.add_argument("--netlist", default=SLICE, help="extracted stscl_bias netlist")
+    margin.add_argument("--buffer", default=BUFFER, help="extracted stscl_buf netlist")
+    margin.add_argument("--out", default=OUT)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "cl":
             _, table, result = check_cl(args.corner, args.vdd, args.ibias, args.netlist, args.out)
             print_cl(args.corner, args.vdd, args.ibias, args.netlist, table, result)
+        elif args.command == "loop":
+            _, figures, operating, step, result = check_loop(
+                args.corner, args.vdd, args.ibias, args.cpin, args.netlist, args.buffer, args.out)
+            print_loop(args.corner, args.vdd, args.ibias, args.cpin, figures, operating, step,
+                       result)
         else:
             _, run, spans, result = check_bias(args.corner, args.vdd, args.ibias, args.cpin,
                                                args.netlist, args.array, args.buffer, args.out)

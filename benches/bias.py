@@ -206,10 +206,13 @@ def mos_count(path, cell):
     return sum(is_mos(element_nodes(words)[1]) for words in read_subcircuit(path, cell)[1])
 
 
+# A buffer's device always touches a chain net or a net of its own, so a
+# device on tracks and rails alone (the VN diode) is the bias slice's.
 def belongs_to_bias(nodes, model):
     names = {node.lower() for node in nodes}
     return (model == MIM or bool(names & {"ibias", "vref"})
-            or any(name.startswith("xbias_") for name in names))
+            or any(name.startswith("xbias_") for name in names)
+            or (is_mos(model) and names <= TRACK_NETS))
 
 
 # capacitance between the bias slice's own track and rail nets

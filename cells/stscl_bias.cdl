@@ -6,31 +6,61 @@
 .SUBCKT stscl_bias IBIAS VREF VN VP VDD VSS
 
 * VN replica, its top at the IBIAS pin
-XMNP  IBIAS  VDD  NN1  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
-XMNS  NN1    VDD  NN2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
-XMNT  NN2    VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
+XMNP  IBIAS  VDD    NN1    VSS  sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.6
+XMNS  NN1    VDD    NN2    VSS  sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.6
+XMNT  NN2    VN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.6
 
 * VP replica, a load over the same stack
-XMPL  NX     VP   VDD  NX   sky130_fd_pr__pfet_01v8      W=5 L=0.15
-XMPP  NX     VDD  NP1  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
-XMPS  NP1    VDD  NP2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
-XMPT  NP2    VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
+XMPL  NX     VP     VDD    NX   sky130_fd_pr__pfet_01v8      W=5    L=0.15
+XMPP  NX     VDD    NP1    VSS  sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.6
+XMPS  NP1    VDD    NP2    VSS  sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.6
+XMPT  NP2    VN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.6
 
-* VN amplifier, output high while IBIAS sits above VREF
-XANA  NDN    IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8      W=1 L=0.15
-XANB  VN     VREF   VDD  VDD  sky130_fd_pr__pfet_01v8      W=1 L=0.15
-XANC  NDN    NDN    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=1
-XAND  VN     NDN    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=1
+* amplifier current: a stack copy on VN into the PMOS reference PB
+XMBS  PB     VDD    BC     VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=0.6
+XMBT  BC     VN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=0.6
+XMBD  PB     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=2
 
-* VP amplifier, output high while the replica output sits above VREF
-XAPA  NDP    NX     VDD  VDD  sky130_fd_pr__pfet_01v8      W=1 L=0.15
-XAPB  VP     VREF   VDD  VDD  sky130_fd_pr__pfet_01v8      W=1 L=0.15
-XAPC  NDP    NDP    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=1
-XAPD  VP     NDP    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 L=1
+* VN amplifier: PMOS pair, output ON on the VREF side
+XANT  TN     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=2
+XANI  DN     IBIAS  TN     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=4
+XANR  ON     VREF   TN     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=4
+XAND  DN     DN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
+XANM  ON     DN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
 
-* loop capacitors, top plate first
-XCC   VN     IBIAS  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XCT   IBIAS  VDD    sky130_fd_pr__cap_mim_m3_1  W=5 L=5
-XCP   VP     VDD    sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+* VN loop zero: CN in series with a PMOS whose resistance follows 1/IBIAS
+XANZ  ZN     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.6  L=2
+XCN1  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
+XCN2  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
+XCN3  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
+XCN4  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
+
+* VN output: current gain of 20 into the VN diode
+XANO  P2     ON     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
+XANP  P2     P2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5
+XANQ  VN     P2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=8.4  L=0.5
+XANL  VN     VN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=72   L=0.6
+
+* VP amplifier: PMOS pair, output OP on the NX side
+XAPT  TP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=2
+XAPI  OP     NX     TP     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=4
+XAPR  DP     VREF   TP     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=4
+XAPD  DP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
+XAPM  OP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
+
+* VP output stage, Miller capacitor CM and VP capacitor CP to VDD
+XAPS  VP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=16   L=2
+XAPO  VP     OP     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=32   L=1
+XCM   VP     OP     sky130_fd_pr__cap_mim_m3_1  W=14  L=14
+XCP   VP     VDD    sky130_fd_pr__cap_mim_m3_1  W=5   L=5
+
+* IBIAS pin capacitor to VDD
+XCT1  IBIAS  VDD    sky130_fd_pr__cap_mim_m3_1  W=20  L=10
+XCT2  IBIAS  VDD    sky130_fd_pr__cap_mim_m3_1  W=20  L=10
+
+* start-up: pin pre-charge from VREF, and the pin's excess current into VN
+XSUP  IBIAS  IBIAS  VREF   VDD  sky130_fd_pr__pfet_01v8      W=2    L=0.15
+XSUN  KM     VREF   IBIAS  VDD  sky130_fd_pr__pfet_01v8      W=4    L=0.15
+XSUM  VN     VREF   KM     VDD  sky130_fd_pr__pfet_01v8      W=4    L=0.15
 
 .ENDS stscl_bias

@@ -200,6 +200,7 @@ def array_text(extra_bias_mos=0, extra_buffer_mos=0):
              "X2 VSS vn xbias_nn1 VSS sky130_fd_pr__nfet_01v8_lvt",
              "+ w=4 l=0.6",
              "X3 vp VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+             "X4 vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6",
              "Cw0 IBIAS vn 9e-15", "Cw1 A xbias_np1 4e-18"]
     for k in range(extra_bias_mos):
         lines.append(f"X9{k} xbias_nx vp VDD xbias_nx sky130_fd_pr__pfet_01v8 w=5 l=0.15")
@@ -219,7 +220,7 @@ def array_text(extra_bias_mos=0, extra_buffer_mos=0):
 def test_array_load_removes_the_bias_slice(tmp_path):
     path = tmp_path / "array.spice"
     path.write_text(array_text())
-    text = bias.array_load(str(path), bias_mos=3, buffer_mos=2)
+    text = bias.array_load(str(path), bias_mos=4, buffer_mos=2)
     lines = text.splitlines()
     assert len(lines) == 16
     assert "Xdly4_10 dly4_n1_n in_a dly4_xb1_ns 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6" in lines
@@ -237,20 +238,20 @@ def wired_array(tmp_path):
 
 def test_array_load_takes_off_the_slice_wiring(tmp_path):
     wiring = {frozenset(("vp", "vdd")): 13.5e-15}
-    lines = bias.array_load(wired_array(tmp_path), 3, 2, wiring=wiring).splitlines()
+    lines = bias.array_load(wired_array(tmp_path), 4, 2, wiring=wiring).splitlines()
     assert "Cdly4_w2 vdd vp 1.5e-15" in lines
 
 
 def test_slice_wiring_past_the_array_capacitor_fails(tmp_path):
     wiring = {frozenset(("vp", "vdd")): 15.1e-15}
     with pytest.raises(bias.BiasError, match="less than the bias slice"):
-        bias.array_load(wired_array(tmp_path), 3, 2, wiring=wiring)
+        bias.array_load(wired_array(tmp_path), 4, 2, wiring=wiring)
 
 
 def test_slice_wiring_with_no_array_capacitor_fails(tmp_path):
     wiring = {frozenset(("vn", "vss")): 1e-15}
     with pytest.raises(bias.BiasError, match="no capacitor between vn and vss"):
-        bias.array_load(wired_array(tmp_path), 3, 2, wiring=wiring)
+        bias.array_load(wired_array(tmp_path), 4, 2, wiring=wiring)
 
 
 def test_slice_wiring_reads_track_and_rail_pairs_only(tmp_path):
@@ -264,10 +265,10 @@ def test_slice_wiring_reads_track_and_rail_pairs_only(tmp_path):
 
 
 @pytest.mark.parametrize("bias_mos, buffer_mos, extra_bias, extra_buffer, message", [
-    (4, 2, 0, 0, "removed"),
-    (3, 2, 1, 0, "removed"),
-    (3, 3, 0, 0, "left"),
-    (3, 2, 0, 1, "left"),
+    (5, 2, 0, 0, "removed"),
+    (4, 2, 1, 0, "removed"),
+    (4, 3, 0, 0, "left"),
+    (4, 2, 0, 1, "left"),
 ])
 def test_array_load_count_mismatch_fails(tmp_path, bias_mos, buffer_mos, extra_bias,
                                          extra_buffer, message):
@@ -279,7 +280,8 @@ def test_array_load_count_mismatch_fails(tmp_path, bias_mos, buffer_mos, extra_b
 
 def test_array_load_without_a_track_fails(tmp_path):
     path = tmp_path / "array.spice"
-    path.write_text(array_text().replace(" vn ", " vnx "))
+    diode = "X4 vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6\n"
+    path.write_text(array_text().replace(diode, "").replace(" vn ", " vnx "))
     with pytest.raises(bias.BiasError, match="no net vn"):
         bias.array_load(str(path), bias_mos=3, buffer_mos=2)
 
@@ -297,7 +299,7 @@ def test_garbled_array_fails(tmp_path, change, message):
     path = tmp_path / "array.spice"
     path.write_text(array_text().replace(*change))
     with pytest.raises(bias.BiasError, match=message):
-        bias.array_load(str(path), bias_mos=3, buffer_mos=2)
+        bias.array_load(str(path), bias_mos=4, buffer_mos=2)
 
 
 def test_missing_array_fails(tmp_path):

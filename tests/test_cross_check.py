@@ -351,10 +351,145 @@ def test_garbled_capacitor_value_fails(tmp_path):
         cross_check.cell_elements(str(path))
 
 
-@pytest.mark.parametrize("command", ["cl", "bias"])
+@pytest.mark.parametrize("command", ["cl", "bias", "loop"])
 def test_missing_netlist_stops_the_check(tmp_path, monkeypatch, capsys, command):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     code = cross_check.main([command, "--netlist", str(tmp_path / "none.spice"),
                              "--out", str(tmp_path / "out")])
     assert code == 2
     assert "none.spice" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+#  Loop margin against a step response
+# ---------------------------------------------------------------------------
+
+def margin_of(zeta):
+    root = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    return math.degrees(math.atan(2 * zeta / root))
+
+
+@pytest.mark.parametrize("zeta", [0.1, 0.4, 0.7, 0.95])
+def test_damping_inverts_the_margin_relation(zeta):
+    assert cross_check.damping(margin_of(zeta)) == pytest.approx(zeta, rel=1e-9)
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert cross_check.second_order_overshoot(margin_of(zeta)) == pytest.approx(overshoot)
+
+
+@pytest.mark.parametrize("margin, overshoot", [(0.0, 1.0), (-138.0, 1.0), (-180.0, 1.0),
+                                               (76.4, 0.0), (89.9, 0.0), (120.0, 0.0)])
+def test_overshoot_at_the_ends_of_the_margin(margin, overshoot):
+    assert cross_check.second_order_overshoot(margin) == overshoot
+
+
+@pytest.mark.parametrize("margin", [math.nan, math.inf, "42"])
+def test_unusable_margin_fails(margin):
+    with pytest.raises(cross_check.CrossCheckError):
+        cross_check.second_order_overshoot(margin)
+
+
+@pytest.mark.parametrize("past, agrees", [(-0.001, True), (0.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_limit(past, agrees, sign):
+    predicted = cross_check.second_order_overshoot(45.0)
+    measured = predicted + sign * (cross_check.LOOP_TOLERANCE + past)
+    result = cross_check.compare(cross_check.loop_rows(45.0, measured),
+                                 cross_check.LOOP_TOLERANCE, relative=False)
+    assert result[0][3] == pytest.approx(measured - predicted)
+    assert result[0][4] is agrees
+
+
+# a margin off by 180 degrees, a missing loop and the VP loop's margin read
+# for VN, each against the overshoots of the present cell's VN loop
+@pytest.mark.parametrize("measured", [0.2374, 0.4158, 0.4780])
+@pytest.mark.parametrize("margin", [42.2 - 180, -180.0, 87.6])
+def test_wrong_margin_fails(measured, margin):
+    result = cross_check.compare(cross_check.loop_rows(margin, measured),
+                                 cross_check.LOOP_TOLERANCE, relative=False)
+    assert result[0][4] is False
+
+
+def damped_step(time, step_at, size, zeta, omega):
+    after = np.clip(time - step_at, 0, None)
+    root = math.sqrt(1 - zeta ** 2)
+    shape = 1 - np.exp(-zeta * omega * after) / root * np.sin(omega * root * after
+                                                              + math.acos(zeta))
+    return 0.159 + size * np.where(time >= step_at, shape, 0.0)
+
+
+@pytest.mark.parametrize("size", [0.7e-3, -0.7e-3])
+def test_step_overshoot_of_a_second_order_response(size):
+    plan = cross_check.step_plan(3e3, 1e-9)
+    time = np.arange(0, plan["stop"], plan["step"] / 4)
+    value = damped_step(time, plan["step_at"], size, 0.4, 2 * math.pi * 3e3)
+    overshoot, step = cross_check.step_overshoot(time, value, plan["step_at"], plan["period"])
+    assert overshoot == pytest.approx(math.exp(-math.pi * 0.4 / math.sqrt(1 - 0.16)), rel=1e-3)
+    assert step == pytest.approx(size, rel=1e-6)
+
+
+def test_growing_ring_counts_as_the_whole_step():
+    plan = cross_check.step_plan(3e3, 1e-9)
+    time = np.arange(0, plan["stop"], plan["step"])
+    value = damped_step(time, plan["step_at"], 0.7e-3, -0.02, 2 * math.pi * 3e3)
+    assert cross_check.step_overshoot(time, value, plan["step_at"], plan["period"])[0] == 1.0
+
+
+def test_ring_just_past_the_settled_limit_counts_as_the_whole_step():
+    plan = cross_check.step_plan(3e3, 1e-9)
+    time = np.arange(0, plan["stop"], plan["step"])
+    value = damped_step(time, plan["step_at"], 1e-3, 0.99, 2 * math.pi * 3e3)
+    inside, past = (cross_check.step_overshoot(
+        time, value + ripple * np.sin(2 * math.pi * 3e3 * time), plan["step_at"],
+        plan["period"])[0] for ripple in (0.49e-4, 0.51e-4))
+    assert inside < 0.06
+    assert past == 1.0
+
+
+def test_step_that_does_not_move_vn_fails():
+    plan = cross_check.step_plan(3e3, 1e-9)
+    time = np.arange(0, plan["stop"], plan["step"])
+    value = damped_step(time, plan["step_at"], 0.05e-3, 0.4, 2 * math.pi * 3e3)
+    with pytest.raises(cross_check.CrossCheckError, match="moves by"):
+        cross_check.step_overshoot(time, value, plan["step_at"], plan["period"])
+
+
+def test_plan_without_a_crossing_scales_with_ibias():
+    assert cross_check.step_plan(0.0, 1e-10)["period"] == pytest.approx(
+        1 / (0.1 * cross_check.FALLBACK_HZ))
+    assert cross_check.step_plan(2e3, 1e-10)["period"] == pytest.approx(0.5e-3)
+
+
+def write_step(folder, plan, garble=None, log="Note: Simulation executed\n"):
+    os.makedirs(folder, exist_ok=True)
+    time = np.arange(0, plan["stop"] + plan["step"] / 2, plan["step"])
+    value = damped_step(time, plan["step_at"], 0.7e-3, 0.4, 2 * math.pi * 3e3)
+    lines = [" time v(vn)"] + [f" {t:.15e} {v:.15e}" for t, v in zip(time, value)]
+    if garble:
+        lines = garble(lines)
+    with open(os.path.join(folder, "wave.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, "ngspice.out"), "w") as handle:
+        handle.write(log)
+
+
+def test_step_run_folder_is_read(tmp_path):
+    plan = cross_check.step_plan(3e3, 1e-9)
+    write_step(str(tmp_path), plan)
+    overshoot, step = cross_check.read_step(str(tmp_path), plan)
+    assert overshoot == pytest.approx(0.254, abs=0.002)
+    assert step == pytest.approx(0.7e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble, log", [
+    (lambda lines: lines[:len(lines) // 2], None),
+    (lambda lines: [lines[0].replace("v(vn)", "v(vp)")] + lines[1:], None),
+    (lambda lines: lines[:9] + [lines[9].replace("e", "?", 1)] + lines[10:], None),
+    (lambda lines: lines[:9] + [lines[9].split()[0] + " nan"] + lines[10:], None),
+    (lambda lines: lines[:1], None),
+    (None, "Error: timestep too small\n"),
+])
+def test_garbled_step_run_fails(tmp_path, garble, log):
+    plan = cross_check.step_plan(3e3, 1e-9)
+    write_step(str(tmp_path), plan, garble, log or "Note: Simulation executed\n")
+    with pytest.raises(cross_check.CrossCheckError):
+        cross_check.read_step(str(tmp_path), plan)

@@ -225,7 +225,7 @@ def test_sizes_reach_buffer_and_replicas():
                                 ("XMPS", 18, 0.75), ("XMTL", 30, 0.75), ("XMNT", 30, 0.75),
                                 ("XMLB", 4, 0.15), ("XMPL", 4, 0.15)):
         assert device_line(text, name)[-2:] == [f"W={width:g}", f"L={length:g}"]
-    assert device_line(text, "XANB")[-2:] == ["W=1", "L=0.15"]
+    assert device_line(text, "XANI")[-2:] == ["W=8", "L=4"]
 
 
 def test_drive_two_doubles_the_buffer_only():

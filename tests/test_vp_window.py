@@ -52,8 +52,8 @@ def test_missing_result_fails(tmp_path):
 def test_load_width_substitution():
     text = vp_window.with_load_width(spicerun.schematic_text(), 12)
     loads = [line for line in text.splitlines() if line.split()[:1] in (["XMLA"], ["XMLB"], ["XMPL"])]
-    assert len(loads) == 3 and all("W=12 L=0.15" in line for line in loads)
-    assert "XANB  VN     VREF   VDD  VDD  sky130_fd_pr__pfet_01v8      W=1 L=0.15" in text
+    assert len(loads) == 3 and all(line.split()[-2:] == ["W=12", "L=0.15"] for line in loads)
+    assert "XSUN  KM     VREF   IBIAS  VDD  sky130_fd_pr__pfet_01v8      W=4    L=0.15" in text
 
 
 def test_load_width_without_loads_fails():

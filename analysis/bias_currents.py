@@ -28,7 +28,7 @@ BRANCHES = (
     ("vp_tail",   "xapt", "pfet_01v8_lvt"),
     ("vp_output", "xaps", "pfet_01v8_lvt"),
     ("pin_clamp", "xsup", "pfet_01v8"),
-    ("vn_kick",   "xsum", "pfet_01v8"),
+    ("kick",      "xsuk", "nfet_01v8_lvt"),
 )
 VOLTAGES = ("pin_error", "nx_error", "vn", "vp")
 

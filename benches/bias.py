@@ -20,7 +20,7 @@ from printed import PrintedError, read_printed  # noqa: E402
 
 ARRAY        = os.path.join("build", "extracted", "stscl_dly4.spice")
 BUFFER       = os.path.join("build", "extracted", "stscl_buf.spice")
-MIM          = "sky130_fd_pr__cap_mim_m3_1"
+MIM          = frozenset(("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"))
 VSW          = 0.20
 UT           = 0.02569
 TOLERANCE    = 0.005
@@ -210,7 +210,7 @@ def mos_count(path, cell):
 # device on tracks and rails alone (the VN diode) is the bias slice's.
 def belongs_to_bias(nodes, model):
     names = {node.lower() for node in nodes}
-    return (model == MIM or bool(names & {"ibias", "vref"})
+    return (model in MIM or bool(names & {"ibias", "vref"})
             or any(name.startswith("xbias_") for name in names)
             or (is_mos(model) and names <= TRACK_NETS))
 

@@ -28,17 +28,19 @@ XANR  ON     VREF   TN     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=4
 XAND  DN     DN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
 XANM  ON     DN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
 
-* VN loop zero: CN in series with a PMOS whose resistance follows 1/IBIAS
+* VN loop zero: CN in series with a PMOS whose resistance follows 1/IBIAS,
+* CN in two cap_mim_m3_2 pieces stacked over two cap_mim_m3_1 pieces
 XANZ  ZN     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.6  L=2
-XCN1  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
-XCN2  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
-XCN3  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
-XCN4  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=17  L=17
+XCN1  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=26.34   L=12.3
+XCN2  ON     ZN     sky130_fd_pr__cap_mim_m3_1  W=26.34   L=12.3
+XCN3  ZN     ON     sky130_fd_pr__cap_mim_m3_2  W=26.34   L=12.3
+XCN4  ZN     ON     sky130_fd_pr__cap_mim_m3_2  W=26.34   L=12.3
 
-* VN output: current gain of 20 into the VN diode
+* VN output: current gain of 14 into the VN diode, XANQ drawn as 14 fingers
+* of XANP's size so that the two match
 XANO  P2     ON     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
-XANP  P2     P2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5
-XANQ  VN     P2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=8.4  L=0.5
+XANP  P2     P2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.5  L=1
+XANQ  VN     P2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=7    L=1
 XANL  VN     VN     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=72   L=0.6
 
 * VP amplifier: PMOS pair, output OP on the NX side
@@ -48,19 +50,25 @@ XAPR  DP     VREF   TP     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=4
 XAPD  DP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
 XAPM  OP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=1
 
-* VP output stage, Miller capacitor CM and VP capacitor CP to VDD
+* VP output stage, Miller capacitor CM (a cap_mim_m3_2 piece stacked over a
+* cap_mim_m3_1 piece) and VP capacitor CP to VDD
 XAPS  VP     PB     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  W=16   L=2
 XAPO  VP     OP     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=32   L=1
-XCM   VP     OP     sky130_fd_pr__cap_mim_m3_1  W=14  L=14
-XCP   VP     VDD    sky130_fd_pr__cap_mim_m3_1  W=5   L=5
+XCM1  VP     OP     sky130_fd_pr__cap_mim_m3_1  W=7.965   L=12.3
+XCM2  OP     VP     sky130_fd_pr__cap_mim_m3_2  W=7.965   L=12.3
+XCP   VP     VDD    sky130_fd_pr__cap_mim_m3_1  W=2.035   L=12.3
 
-* IBIAS pin capacitor to VDD
-XCT1  IBIAS  VDD    sky130_fd_pr__cap_mim_m3_1  W=20  L=10
-XCT2  IBIAS  VDD    sky130_fd_pr__cap_mim_m3_1  W=20  L=10
+* IBIAS pin capacitor to VDD, a cap_mim_m3_2 piece stacked over a
+* cap_mim_m3_1 piece
+XCT1  IBIAS  VDD    sky130_fd_pr__cap_mim_m3_1  W=16.26   L=12.3
+XCT2  VDD    IBIAS  sky130_fd_pr__cap_mim_m3_2  W=16.26   L=12.3
 
-* start-up: pin pre-charge from VREF, and the pin's excess current into VN
+* start-up: pin pre-charge from VREF, and the pin's excess current, mirrored
+* four times, into the amplifiers' reference PB
 XSUP  IBIAS  IBIAS  VREF   VDD  sky130_fd_pr__pfet_01v8      W=2    L=0.15
 XSUN  KM     VREF   IBIAS  VDD  sky130_fd_pr__pfet_01v8      W=4    L=0.15
-XSUM  VN     VREF   KM     VDD  sky130_fd_pr__pfet_01v8      W=4    L=0.15
+XSUM  KD     VREF   KM     VDD  sky130_fd_pr__pfet_01v8      W=4    L=0.15
+XSUD  KD     KD     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1
+XSUK  PB     KD     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  W=4    L=1
 
 .ENDS stscl_bias

@@ -165,54 +165,53 @@ The wells obey the margins below.
      - 1.46
      - ``stscl_bias`` is always the leftmost slice of an array
 
-The two amplifiers of ``stscl_bias`` each have their PMOS devices in an n-well at VDD, tapped to
-VDD, and these wells also keep 1.46 from the outer edges. An array ends on the right with a strip
-of 0.92 (two sites) that carries the rails and all four tracks to its edge. A buffer's well stands
-0.64 inside the buffer, so the last one ends 1.56 inside the array.
+All other PMOS devices of ``stscl_bias`` (the amplifiers' pairs, tails and output devices,
+the VN output mirror and the start-up devices) share one n-well at VDD, tapped to VDD by n-taps
+spread along it so that no device is farther than 15 from a tap, and this well also keeps 1.46
+from the outer edges. An array ends on the right with a strip of 0.92 (two sites) that carries
+the rails and all four tracks to its edge. A buffer's well stands 0.64 inside the buffer, so the
+last one ends 1.56 inside the array.
 
 6 Metal3 and above
 ==================
 
-Metal3 and the metals above are free over every slice, with one exception. The loop capacitors of
-``stscl_bias`` are MIM capacitors (cap_mim_m3_1), which use metal3 as their bottom plate, capm,
-mimcc contacts and metal4 as their top plate. The LEF blocks metal3 and metal4 over them, and over
-nothing else.
+Metal3 and the metals above are free over every slice but ``stscl_bias``. Its capacitors are MIM
+capacitors stacked in pairs: a cap_mim_m3_1 (metal3 bottom plate, capm, metal4 top plate) under a
+cap_mim_m3_2 (metal4 bottom plate, capm2, metal5 top plate) of the same size, whose outer plates
+join, so each pair is one capacitor of twice the area on one footprint. The LEF blocks metal3,
+metal4 and metal5 over the cell.
 
-The capacitors stand side by side over the devices of ``stscl_bias``, as listed below.
+The capacitors stand side by side over the devices, from the left, as listed below. Every capm
+and capm2 spans y 0.60 to 12.90.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 18 18 38
+   :widths: 14 22 16 48
 
    * - capacitor
-     - W x L
-     - capm x
-     - top plate
-     - bottom plate
-   * - CC
-     - 10 x 10
-     - 0.37 to 10.37
-     - VN
-     - metal3 of its own, IBIAS
-   * - CT
-     - 5 x 5
-     - 11.85 to 16.85
-     - IBIAS
-     - metal3 shared with CP, VDD
+     - pieces, W x L
+     - nets
+     - use
+   * - CM
+     - 2 x 7.965 x 12.3, stacked
+     - VP, OP
+     - Miller capacitor of the VP amplifier
    * - CP
-     - 10 x 10
-     - 25.23 to 35.23
-     - VP
-     - metal3 shared with CT, VDD
+     - 1 x 2.035 x 12.3
+     - VP, VDD
+     - VP to VDD, on one metal3 plate with CT
+   * - CT
+     - 2 x 16.26 x 12.3, stacked
+     - IBIAS, VDD
+     - capacitance of the IBIAS pin to VDD
+   * - CN
+     - 4 x 26.34 x 12.3, two stacked pairs
+     - ON, ZN
+     - compensation capacitor of the VN loop
 
-Every capm starts at y 2.81. The bottom plates enclose their capm by 0.14 (capm.3), so the IBIAS
-plate and the VDD plate are 1.20 apart (capm.2b), and CT and CP share theirs at 8.38 apart, more
-than capm.2a, because CP stands over the VP amplifier beyond the VN replica. Each top plate reaches its net through a metal4 tab down to a via stack below the
-plates. The stacks land on the VN track (x 5.145), on the VN replica's IBIAS column (x 12.045)
-and on the VP amplifier's output column (x 25.685). The highest metal3 of a stack ends at y 1.47,
-which keeps capm.2b to the plates. The IBIAS plate and the VDD plate rise in metal3 tabs to via2
-contacts at the top edge, the first into the IBIAS pin and the second through metal2 and via1
-into the VDD rail.
+The plates keep capm.2b (and cap2m.2b) to unrelated metal3 and metal4, so two lanes between the
+plates each hold a via4 island and the via stacks that join the plates to the devices below.
+The capacitors set the width of ``stscl_bias``: its devices end at x 80.85.
 
 7 Pins and abstracts
 ====================
@@ -229,8 +228,8 @@ each cell are listed below.
    * - ``stscl_buf``
      - A, A_N, Y and Y_N on their chain pieces, VN and VP on their tracks, VDD and VSS on the rails
    * - ``stscl_bias``
-     - IBIAS and VREF on metal2 from y 12.56 to the top edge, centred on x 9.43 and 10.81
-       (0.23 + k x 0.46 for k = 20 and 23), VN and VP on their tracks, VDD and VSS on the rails
+     - IBIAS and VREF on metal2 from y 12.56 to the top edge, centred on x 34.27 and 30.13
+       (0.23 + k x 0.46 for k = 74 and 65), VN and VP on their tracks, VDD and VSS on the rails
    * - ``stscl_dly4``
      - IBIAS and VREF as in ``stscl_bias``, A and A_N on the first buffer's input pieces, Y and
        Y_N on the last buffer's output pieces continued to the right edge, VDD and VSS on the
@@ -238,8 +237,8 @@ each cell are listed below.
 
 The IBIAS and VREF pins end 0.14 (met2.2) above the VP track. Each LEF is written by Magic's
 ``lef write`` and then trimmed by ``layout/build.tcl``. A PIN keeps only the shapes that join its
-label on the label's own metal. OBS covers li1, metal1 and metal2 over the whole cell, and metal3
-and metal4 over the extent of the capacitors and their stacks in ``stscl_bias`` and
+label on the label's own metal. OBS covers li1, metal1 and metal2 over the whole cell, and metal3,
+metal4 and metal5 over the extent of the capacitors and their stacks in ``stscl_bias`` and
 ``stscl_dly4``. The LEF holds no date or user name, so a rebuild gives the same file.
 
 8 Cells as built

@@ -11,6 +11,7 @@ namespace eval slice {
         nfet_01v8     {gate nfet    diff ndiff contact ndc kind n} \
         nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc kind n} \
         pfet_01v8     {gate pfet    diff pdiff contact pdc kind p} \
+        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc kind p} \
     ]
 
     # Magic layers of each tap
@@ -20,8 +21,8 @@ namespace eval slice {
     ]
 
     # metal levels and the cuts between them
-    variable levels {li m1 m2 m3 m4}
-    variable cuts   {mcon via1 via2 via3}
+    variable levels {li m1 m2 m3 m4 m5}
+    variable cuts   {mcon via1 via2 via3 via4}
 
     # shapes painted in the current cell, as {layer x1 y1 x2 y2} in nm, its
     # port labels as {layer x1 y1 x2 y2}, and each finished cell's width and
@@ -104,6 +105,25 @@ namespace eval slice {
         return [dict create w [nm $w] l [nm $l]]
     }
 
+    # Size check of one MIM piece of a named model, whose side limits are
+    # those of the kit's generator for that model.
+    proc check_mim_piece {model w l} {
+        if {$model ni {cap_mim_m3_1 cap_mim_m3_2}} {
+            error "unknown MIM model $model (known: cap_mim_m3_1 cap_mim_m3_2)"
+        }
+        foreach side {W L} value [list $w $l] {
+            check_number "$model $side" $value
+            check_grid "$model $side" $value
+            if {[nm $value] < [rule_nm $model.wmin]} {
+                error "$model $side $value um is under the minimum of [rule $model.wmin] um"
+            }
+            if {[nm $value] > [rule_nm $model.wmax]} {
+                error "$model $side $value um is over the maximum of [rule $model.wmax] um"
+            }
+        }
+        return [dict create model $model w [nm $w] l [nm $l]]
+    }
+
     # rectangle check, in nm
     proc check_rect {layer x1 y1 x2 y2} {
         set grid [rule_nm x.1b]
@@ -180,6 +200,8 @@ namespace eval slice {
             via2  { return [expr {[rule_nm via2.1a] + 2 * [rule_nm via2.4]}] }
             via3  -
             mimcc { return [expr {[rule_nm via3.1] + 2 * [rule_nm via3.4]}] }
+            via4   -
+            mim2cc { return [expr {[rule_nm via4.1] + 2 * [rule_nm via4.4]}] }
         }
         error "no cut $cut"
     }
@@ -196,6 +218,8 @@ namespace eval slice {
             via2,m3 { return [list [expr {[rule_nm met3.4] - [rule_nm via2.4]}] [expr {[rule_nm met3.4] - [rule_nm via2.4]}]] }
             via3,m3 { return [list 0 [expr {[rule_nm via3.5] - [rule_nm via3.4]}]] }
             via3,m4 { return [list [expr {[rule_nm met4.3] - [rule_nm via3.4]}] [expr {[rule_nm met4.3] - [rule_nm via3.4]}]] }
+            via4,m4 { return {0 0} }
+            via4,m5 { return [list [expr {[rule_nm met5.3] - [rule_nm via4.4]}] [expr {[rule_nm met5.3] - [rule_nm via4.4]}]] }
         }
         error "no margin of $level around $cut"
     }
@@ -208,6 +232,7 @@ namespace eval slice {
             m2 { return [expr {int([rule met2.6] * 1e6)}] }
             m3 { return [expr {int([rule met3.6] * 1e6)}] }
             m4 { return [expr {int([rule met4.4a] * 1e6)}] }
+            m5 { return [expr {int([rule met5.4] * 1e6)}] }
         }
     }
 
@@ -219,6 +244,7 @@ namespace eval slice {
             m2 { return [rule_nm met2.1] }
             m3 { return [rule_nm met3.1] }
             m4 { return [rule_nm met4.1] }
+            m5 { return [rule_nm met5.1] }
         }
     }
 
@@ -488,9 +514,81 @@ namespace eval slice {
         return [list $x0 $y0 $x1 $y1]
     }
 
+    # Contacts of a stacked pair, capm and capm2 over one rectangle: mim2cc
+    # squares on their least pitch, inset from the edges by inset, and mimcc
+    # squares along the channels between their rows, so that no cut of one
+    # plate crosses a cut of the other. Returns {x1 y1 x2 y2} of the mim2cc.
+    proc mim_stack_contacts {x0 y0 x1 y1 inset} {
+        set upper [cut_size mim2cc]
+        set lower [cut_size mimcc]
+        set channel [expr {[rule_nm via4.2] - 2 * [rule_nm via4.4]}]
+        set pitch [expr {$upper + $channel}]
+        set edge [expr {[rule_nm capm.4] - [rule_nm via3.4]}]
+        set gap [expr {($channel - $lower) / 2}]
+        if {$inset < $edge + $lower + $gap || $inset < [rule_nm cap2m.4] - [rule_nm via4.4]} {
+            error "an inset of $inset nm leaves no room for a mimcc row below the mim2cc rows"
+        }
+        foreach {low high} [list $x0 $x1 $y0 $y1] axis {x y} {
+            set room [expr {$high - $low - 2 * $inset - $upper}]
+            if {$room < 0} {
+                error "no room for a mim2cc square between $low and $high nm"
+            }
+            set count($axis) [expr {$room / $pitch + 1}]
+            set start($axis) [expr {$low + $inset + [snap [expr {($room - ($count($axis) - 1) * $pitch) / 2}]]}]
+        }
+        set rows {}
+        for {set j 0} {$j < $count(y)} {incr j} {
+            set cy [expr {$start(y) + $j * $pitch}]
+            for {set i 0} {$i < $count(x)} {incr i} {
+                set cx [expr {$start(x) + $i * $pitch}]
+                rect mim2cc $cx $cy [expr {$cx + $upper}] [expr {$cy + $upper}]
+            }
+            lappend rows [expr {$cy - $gap - $lower}]
+        }
+        set last [expr {$start(y) + ($count(y) - 1) * $pitch + $upper + $gap}]
+        if {$last + $lower <= $y1 - $edge} {
+            lappend rows $last
+        }
+
+        # mimcc rows, every other place of the least pitch
+        set step [expr {2 * ($lower + [rule_nm via3.2] - 2 * [rule_nm via3.4])}]
+        set room [expr {$x1 - $x0 - 2 * $edge - $lower}]
+        set across [expr {$room / $step + 1}]
+        set first [expr {$x0 + $edge + [snap [expr {($room - ($across - 1) * $step) / 2}]]}]
+        foreach cy $rows {
+            for {set i 0} {$i < $across} {incr i} {
+                set cx [expr {$first + $i * $step}]
+                rect mimcc $cx $cy [expr {$cx + $lower}] [expr {$cy + $lower}]
+            }
+        }
+        set x2 [expr {$start(x) + ($count(x) - 1) * $pitch + $upper}]
+        set y2 [expr {$start(y) + ($count(y) - 1) * $pitch + $upper}]
+        return [list $start(x) $start(y) $x2 $y2]
+    }
+
+    # A stacked pair over x0 y0: capm for cap_mim_m3_1 and capm2 for
+    # cap_mim_m3_2 on one rectangle, with their contacts. The metal3, metal4
+    # and metal5 plates are the caller's. Returns {x1 y1 x2 y2} of the mim2cc.
+    proc mim_stack {x0 y0 w l inset} {
+        set lower [check_mim_piece cap_mim_m3_1 $w $l]
+        check_mim_piece cap_mim_m3_2 $w $l
+        set x1 [expr {$x0 + [dict get $lower w]}]
+        set y1 [expr {$y0 + [dict get $lower l]}]
+        rect mimcap $x0 $y0 $x1 $y1
+        rect mimcap2 $x0 $y0 $x1 $y1
+        return [mim_stack_contacts $x0 $y0 $x1 $y1 $inset]
+    }
+
     # =======================================================================
     #  Labels
     # =======================================================================
+
+    # A net name over a rectangle of one layer, so that extraction keeps it.
+    proc net_label {name layer x1 y1 x2 y2} {
+        check_rect $layer $x1 $y1 $x2 $y2
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        label $name c $layer
+    }
 
     # A port label over a rectangle of metal, with its order, use and class.
     proc port_label {name layer x1 y1 x2 y2 order use class} {

@@ -89,9 +89,22 @@ namespace eval slice {
         capm.5         0.14   \
         capm.8         0.14   \
         capm.11        0.50   \
+        via4.1         0.80   \
+        via4.2         0.80   \
+        via4.4         0.19   \
+        met5.1         1.60   \
+        met5.2         1.60   \
+        met5.3         0.31   \
+        met5.4         4.00   \
+        cap2m.2a       0.84   \
+        cap2m.2b       1.20   \
+        cap2m.3        0.14   \
+        cap2m.4        0.20   \
         LU.2           15.0   \
         cap_mim_m3_1.wmin  2.00  \
         cap_mim_m3_1.wmax  30.0  \
+        cap_mim_m3_2.wmin  2.00  \
+        cap_mim_m3_2.wmax  30.0  \
     ]
 
     # rule lookup

@@ -4,8 +4,10 @@
 
 namespace eval slice {
 
-    # W and L in um, W over all nf fingers. In stscl_bias, pair, stack, tail
-    # and load are the replicas' MNP and MPP, MNS and MPS, MNT and MPT, MPL.
+    # W and L in um, W over all nf fingers; a MIM piece's model, W and L. In
+    # stscl_bias, pair, stack, tail and load are the replicas' MNP and MPP,
+    # MNS and MPS, MNT and MPT, MPL; the upper pieces are cap_mim_m3_2 over
+    # the cap_mim_m3_1 pieces of the same capacitor.
     variable sizes [dict create \
         stscl_buf [dict create \
             pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
@@ -14,20 +16,38 @@ namespace eval slice {
             load    {type pfet_01v8      w 5   l 0.15  nf 1} \
         ] \
         stscl_bias [dict create \
-            pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
-            stack   {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
-            tail    {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
-            load    {type pfet_01v8      w 5   l 0.15  nf 1} \
-            amp_p   {type pfet_01v8      w 1   l 0.15  nf 1} \
-            amp_n   {type nfet_01v8_lvt  w 1   l 1     nf 1} \
-            cap_cc  {w 10  l 10} \
-            cap_ct  {w 5   l 5} \
-            cap_cp  {w 10  l 10} \
+            pair          {type nfet_01v8_lvt  w 4     l 0.6   nf 1} \
+            stack         {type nfet_01v8_lvt  w 24    l 0.6   nf 6} \
+            tail          {type nfet_01v8_lvt  w 24    l 0.6   nf 6} \
+            load          {type pfet_01v8      w 5     l 0.15  nf 1} \
+            copy_stack    {type nfet_01v8_lvt  w 8     l 0.6   nf 2} \
+            copy_tail     {type nfet_01v8_lvt  w 8     l 0.6   nf 2} \
+            vn_diode      {type nfet_01v8_lvt  w 72    l 0.6   nf 18} \
+            reference     {type pfet_01v8_lvt  w 2     l 2     nf 1} \
+            amp_input     {type pfet_01v8_lvt  w 8     l 4     nf 2} \
+            amp_mirror    {type nfet_01v8_lvt  w 8     l 1     nf 2} \
+            zero          {type pfet_01v8_lvt  w 0.6   l 2     nf 1} \
+            vn_sink       {type nfet_01v8_lvt  w 8     l 1     nf 2} \
+            vn_mirror     {type pfet_01v8_lvt  w 0.5   l 1     nf 1} \
+            vn_source     {type pfet_01v8_lvt  w 7     l 1     nf 14} \
+            vp_source     {type pfet_01v8_lvt  w 16    l 2     nf 4} \
+            vp_sink       {type nfet_01v8_lvt  w 32    l 1     nf 8} \
+            precharge     {type pfet_01v8      w 2     l 0.15  nf 1} \
+            start_feed    {type pfet_01v8      w 4     l 0.15  nf 2} \
+            start_diode   {type nfet_01v8_lvt  w 1     l 1     nf 1} \
+            start_sink    {type nfet_01v8_lvt  w 4     l 1     nf 4} \
+            cap_cn        {model cap_mim_m3_1  w 26.34   l 12.3} \
+            cap_cn_upper  {model cap_mim_m3_2  w 26.34   l 12.3} \
+            cap_ct        {model cap_mim_m3_1  w 16.26   l 12.3} \
+            cap_ct_upper  {model cap_mim_m3_2  w 16.26   l 12.3} \
+            cap_cm        {model cap_mim_m3_1  w 7.965   l 12.3} \
+            cap_cm_upper  {model cap_mim_m3_2  w 7.965   l 12.3} \
+            cap_cp        {model cap_mim_m3_1  w 2.035   l 12.3} \
         ] \
     ]
 
     # One entry, checked. A transistor gets its size in nm and its finger
-    # width; a capacitor its W and L in nm.
+    # width; a capacitor its model, W and L in nm.
     proc size {cell role} {
         variable sizes
         if {![dict exists $sizes $cell $role]} {
@@ -39,7 +59,10 @@ namespace eval slice {
                 return [dict merge [dict create type $type] [check_fet $type $w $l $nf]]
             }
         }
-        return [check_mim [dict get $entry w] [dict get $entry l]]
+        if {![dict exists $entry model]} {
+            error "the $role entry of $cell names no transistor type or MIM model"
+        }
+        return [check_mim_piece [dict get $entry model] [dict get $entry w] [dict get $entry l]]
     }
 
     # One finger size for a strip of pair, stack and tail, which share a

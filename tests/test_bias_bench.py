@@ -200,6 +200,7 @@ def array_text(extra_bias_mos=0, extra_buffer_mos=0):
              "X2 VSS vn xbias_nn1 VSS sky130_fd_pr__nfet_01v8_lvt",
              "+ w=4 l=0.6",
              "X3 vp VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+             "X5 VDD vp sky130_fd_pr__cap_mim_m3_2 l=10 w=10",
              "X4 vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6",
              "Cw0 IBIAS vn 9e-15", "Cw1 A xbias_np1 4e-18"]
     for k in range(extra_bias_mos):

@@ -18,6 +18,7 @@ def tcl(script):
         f"source {{{LAYOUT / 'paint.tcl'}}}",
         f"source {{{LAYOUT / 'sizes.tcl'}}}",
         f"source {{{LAYOUT / 'frame.tcl'}}}",
+        f"source {{{LAYOUT / 'stscl_bias.tcl'}}}",
         script,
     ])
     done = subprocess.run(["tclsh"], input=text, capture_output=True, text=True)
@@ -106,6 +107,163 @@ def test_mim_limits():
     assert "maximum" in refused("slice::check_mim 30.005 10")
 
 
+# MIM pieces of either model, just either side of the generator's limits
+@pytest.mark.parametrize("model", ["cap_mim_m3_1", "cap_mim_m3_2"])
+def test_mim_piece_limits(model):
+    assert accepted(f"slice::check_mim_piece {model} 2 30").split() == ["model", model, "w", "2000", "l", "30000"]
+    assert "minimum" in refused(f"slice::check_mim_piece {model} 1.995 12")
+    assert "minimum" in refused(f"slice::check_mim_piece {model} 12 1.995")
+    assert "maximum" in refused(f"slice::check_mim_piece {model} 30.005 12")
+    assert "maximum" in refused(f"slice::check_mim_piece {model} 12 30.005")
+
+
+def test_mim_piece_refuses_unknown_model_and_garbled_sizes():
+    assert "unknown MIM model" in refused("slice::check_mim_piece cap_mim_m9_9 10 10")
+    assert "number" in refused("slice::check_mim_piece cap_mim_m3_2 ten 10")
+    assert "grid" in refused("slice::check_mim_piece cap_mim_m3_2 10.002 10")
+
+
+def test_size_entry_needs_a_type_or_a_model():
+    message = refused("dict set slice::sizes stscl_bias cap_cp {w 2.035 l 12.3}; slice::size stscl_bias cap_cp")
+    assert "names no transistor type or MIM model" in message
+
+
+# a capture of painted rectangles, in place of Magic's box and paint
+CAPTURE = "set ::painted {}; proc slice::rect {layer x1 y1 x2 y2} { lappend ::painted [list $layer $x1 $y1 $x2 $y2] }; "
+
+
+def painted(call):
+    rows = accepted(CAPTURE + f"{call}; set ::painted").strip("{}").split("} {")
+    return [(row.split()[0], *map(int, row.split()[1:])) for row in rows if row]
+
+
+def overlap(a, b):
+    return a[1] < b[3] and b[1] < a[3] and a[2] < b[4] and b[2] < a[4]
+
+
+def test_stacked_contacts_never_cross_and_keep_their_enclosures():
+    x0, y0, x1, y1 = 1000, 600, 24495, 12900
+    shapes = painted(f"slice::mim_stack_contacts {x0} {y0} {x1} {y1} 450")
+    upper = [shape for shape in shapes if shape[0] == "mim2cc"]
+    lower = [shape for shape in shapes if shape[0] == "mimcc"]
+    assert len(upper) > 20 and len(lower) > 100
+    assert not any(overlap(a, b) for a in upper for b in lower)
+    for layer, a1, b1, a2, b2 in upper:
+        assert a2 - a1 == b2 - b1 == 1180
+        assert min(a1 - x0, b1 - y0, x1 - a2, y1 - b2) >= 450
+    for layer, a1, b1, a2, b2 in lower:
+        assert a2 - a1 == b2 - b1 == 320
+        assert min(a1 - x0, b1 - y0, x1 - a2, y1 - b2) >= 80
+
+
+def test_stacked_contacts_refuse_a_short_inset_or_a_small_rectangle():
+    assert "inset" in refused("slice::mim_stack_contacts 0 0 20000 12000 445")
+    assert "no room" in refused("slice::mim_stack_contacts 0 0 2075 12000 450")
+
+
+# fingers of one device in a strip, counted against its size
+def test_strip_fingers_of_each_bias_strip():
+    items = "VREF IBIAS IBIAS VREF KM VREF KD VREF KM VREF IBIAS"
+    accepted(f"slice::strip_fingers stscl_bias {{precharge IBIAS IBIAS VREF}} {{{items}}}")
+    accepted(f"slice::strip_fingers stscl_bias {{start_feed VREF IBIAS KM}} {{{items}}}")
+    accepted(f"slice::strip_fingers stscl_bias {{start_feed VREF KM KD}} {{{items}}}")
+    items = "KD KD VSS KD PB KD VSS KD PB KD VSS"
+    accepted(f"slice::strip_fingers stscl_bias {{start_diode KD KD VSS}} {{{items}}}")
+    accepted(f"slice::strip_fingers stscl_bias {{start_sink KD PB VSS}} {{{items}}}")
+
+
+def test_strip_fingers_refuses_a_start_sink_finger_short():
+    message = refused("slice::strip_fingers stscl_bias {start_sink KD PB VSS} {KD KD VSS KD PB KD VSS KD PB}")
+    assert "holds 3 fingers of start_sink" in message
+
+
+def test_start_mirror_strip_needs_one_finger_size():
+    devices = "{start_diode KD KD VSS} {start_sink KD PB VSS}"
+    items = "KD KD VSS KD PB KD VSS KD PB KD VSS"
+    assert painted(f"slice::role_strip stscl_bias {{{devices}}} 0 0 {{{items}}}")
+    message = refused("dict set slice::sizes stscl_bias start_sink {type nfet_01v8_lvt w 4 l 1 nf 2}; "
+                      f"slice::role_strip stscl_bias {{{devices}}} 0 0 {{KD KD VSS KD PB KD VSS}}")
+    assert message == "start_sink does not share the finger of start_diode in one strip"
+
+
+# the VN output mirror: XANP and seven XANQ fingers below, seven above
+MIRROR = "{vn_mirror P2 P2 VDD} {vn_source P2 VN VDD}"
+MIRROR_LOW = "P2 P2 VDD" + " P2 VN P2 VDD" * 3 + " P2 VN"
+MIRROR_HIGH = MIRROR_LOW.split(" ", 2)[2]
+
+
+def mirror_rows(low=MIRROR_LOW, high=MIRROR_HIGH, offset=1):
+    return f"slice::role_rows stscl_bias {{{MIRROR}}} 0 0 {{{{0 {{{low}}}}} {{{offset} {{{high}}}}}}}"
+
+
+def test_mirror_rows_hold_every_finger_of_one_size():
+    shapes = painted(mirror_rows())
+    gates = sorted(shape for shape in shapes if shape[0] == "pfetlvt")
+    assert len(gates) == 15
+    assert {(x2 - x1, y2 - y1) for _, x1, y1, x2, y2 in gates} == {(1000, 500)}
+    lower = [gate for gate in gates if gate[2] == 0]
+    upper = [gate for gate in gates if gate[2] > 0]
+    assert len(lower) == 8 and len(upper) == 7
+    assert {gate[2] for gate in upper} == {500 + 270}
+    assert {gate[1] for gate in upper} == {gate[1] for gate in lower[1:]}
+
+
+def test_mirror_rows_join_gates_in_poly_and_like_columns_in_li():
+    shapes = painted(mirror_rows())
+    poly = [shape for shape in shapes if shape[0] == "poly" and shape[2] == 500 and shape[4] == 770]
+    li = [shape for shape in shapes if shape[0] == "li" and shape[2] < 500 and shape[4] > 770]
+    assert len(poly) == 7 and len(li) == 8
+    # the XANP drain column has no column above it, so nothing joins it
+    first_column = min(shape[1] for shape in shapes if shape[0] == "li")
+    assert all(shape[1] > first_column for shape in li)
+
+
+@pytest.mark.parametrize("high, count", [(MIRROR_HIGH.rsplit(" ", 2)[0], 13),
+                                         (MIRROR_HIGH + " P2 VDD", 15)])
+def test_mirror_rows_refuse_a_finger_short_or_over(high, count):
+    assert f"the rows hold {count} fingers of vn_source" in refused(mirror_rows(high=high))
+
+
+# a finger one grid step wider, or narrower, than XANP's
+@pytest.mark.parametrize("role, entry", [("vn_source", "w 7.07 l 1 nf 14"), ("vn_mirror", "w 0.495 l 1 nf 1")])
+def test_mirror_rows_refuse_unequal_fingers(role, entry):
+    message = refused(f"dict set slice::sizes stscl_bias {role} {{type pfet_01v8_lvt {entry}}}; " + mirror_rows())
+    assert message == "vn_source does not share the finger of vn_mirror in one array"
+
+
+def test_mirror_rows_refuse_other_gates_above():
+    size = "dict set slice::sizes stscl_bias vn_source {type pfet_01v8_lvt w 6.5 l 1 nf 13}; "
+    message = refused(CAPTURE + size + mirror_rows(high="VDD VN VN P2 VDD P2 VN P2 VDD P2 VN P2 VDD P2 VN"))
+    assert message == "gate VN of an upper row stands over gate P2"
+
+
+@pytest.mark.parametrize("offset", ["one", "-1", "1.5"])
+def test_mirror_rows_refuse_a_garbled_offset(offset):
+    assert "whole number of gates" in refused(mirror_rows(offset=offset))
+
+
+@pytest.mark.parametrize("items", ["TN VREF ON", "TN VREF ON VREF TN VREF ON"])
+def test_strip_fingers_refuses_a_finger_short_or_over(items):
+    assert "fingers of amp_input" in refused(f"slice::strip_fingers stscl_bias {{amp_input VREF ON TN}} {{{items}}}")
+
+
+def test_strip_fingers_refuses_an_unknown_role():
+    assert "no size of amp_output" in refused("slice::strip_fingers stscl_bias {amp_output VREF ON TN} {TN VREF ON}")
+
+
+# the VDD well's top follows the highest PMOS strip
+@pytest.mark.parametrize("tops", ["10310 10315", "10315 10310"])
+def test_highest_top_takes_the_greater_in_either_order(tops):
+    strips = " ".join(f"{{top {top} bottom 6310}}" for top in tops.split())
+    assert accepted(f"slice::highest_top {{{strips}}}") == "10315"
+
+
+@pytest.mark.parametrize("strips", ["", "{bottom 6310}", "{top 10.31}", "{top tall}"])
+def test_highest_top_refuses_no_or_garbled_strips(strips):
+    message = refused(f"slice::highest_top {{{strips}}}")
+    assert message.startswith(("no strips to take", "a strip has no top edge"))
+
+
 # painted rectangles and slice widths
 def test_rectangle_checks():
     assert "grid" in refused("slice::check_rect m1 0 0 1003 500")
@@ -121,9 +279,14 @@ def test_slice_width_in_whole_sites():
 ROLES = {
     "stscl_buf": {"pair": ["XMPA", "XMPB"], "stack": ["XMST"], "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
     "stscl_bias": {"pair": ["XMNP", "XMPP"], "stack": ["XMNS", "XMPS"], "tail": ["XMNT", "XMPT"],
-                   "load": ["XMPL"], "amp_p": ["XANA", "XANB", "XAPA", "XAPB"],
-                   "amp_n": ["XANC", "XAND", "XAPC", "XAPD"],
-                   "cap_cc": ["XCC"], "cap_ct": ["XCT"], "cap_cp": ["XCP"]},
+                   "load": ["XMPL"], "copy_stack": ["XMBS"], "copy_tail": ["XMBT"], "vn_diode": ["XANL"],
+                   "reference": ["XMBD", "XANT", "XAPT"], "amp_input": ["XANI", "XANR", "XAPI", "XAPR"],
+                   "amp_mirror": ["XAND", "XANM", "XAPD", "XAPM"], "zero": ["XANZ"], "vn_sink": ["XANO"],
+                   "vn_mirror": ["XANP"], "vn_source": ["XANQ"], "vp_source": ["XAPS"], "vp_sink": ["XAPO"],
+                   "precharge": ["XSUP"], "start_feed": ["XSUN", "XSUM"], "start_diode": ["XSUD"],
+                   "start_sink": ["XSUK"],
+                   "cap_cn": ["XCN1", "XCN2"], "cap_cn_upper": ["XCN3", "XCN4"], "cap_ct": ["XCT1"],
+                   "cap_ct_upper": ["XCT2"], "cap_cm": ["XCM1"], "cap_cm_upper": ["XCM2"], "cap_cp": ["XCP"]},
 }
 
 
@@ -149,10 +312,7 @@ def test_sizes_match_schematic(cell):
         entry = dict(zip(pairs[::2], pairs[1::2]))
         for device in ROLES[cell][role]:
             model, width, length = wanted[device]
-            if "type" in entry:
-                assert entry["type"] == model, device
-            else:
-                assert model.startswith("cap_mim"), device
+            assert entry.get("type", entry.get("model")) == model, device
             assert int(entry["w"]) == round(width * 1000), device
             assert int(entry["l"]) == round(length * 1000), device
 

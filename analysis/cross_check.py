@@ -46,12 +46,12 @@ SETTLED        = 0.10
 LEAST_STEP     = 1e-4
 FALLBACK_HZ    = 3e3
 
-# The present cell's VN step overshoots by 0.12 to 0.15 more than the
-# second-order figure of its margin (this check at tt, 0.3, 0.4 and 0.5 V,
-# 1 nA, on the cell extracted at 31c538e), as its loop gain has more than two
-# poles near the crossover, so the limit is 0.20. A margin off by 180 degrees
-# or that of a missing loop predicts 1, more than 0.5 from each of those
-# steps, and the VP loop's margin predicts nearly 0, more than 0.2 from them.
+# The limit was set on the first stscl_bias (extracted at 31c538e), whose VN
+# step overshot the second-order figure of its margin by 0.12 to 0.15 at tt,
+# 0.3 to 0.5 V, 1 nA, with more than two poles near its crossover. The
+# redesigned cell came after it and agrees within 0.05 at the same points. A
+# margin off by 180 degrees, or that of a missing loop, predicts 1, more than
+# 0.6 from every step of both cells.
 LOOP_TOLERANCE = 0.20
 
 # sign-off's own ngspice settings, less its source path
@@ -542,7 +542,8 @@ def read_step(folder, plan):
         data = delay.read_table(os.path.join(folder, "wave.txt"), "time", ["v(vn)"])
     except (bias.BiasError, delay.DelayError) as error:
         raise CrossCheckError(str(error))
-    if data[-1, 0] < plan["stop"] * (1 - 1e-6):
+    # the deck gives the stop time to six digits, so half a step of shortfall is rounding
+    if data[-1, 0] < plan["stop"] - 0.5 * plan["step"]:
         raise CrossCheckError(f"the step response ends at {data[-1, 0]:.4g} s, before its "
                               f"stop at {plan['stop']:.4g} s")
     return step_overshoot(data[:, 0], data[:, 1], plan["step_at"], plan["period"])

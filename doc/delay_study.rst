@@ -106,8 +106,13 @@ values.
 4 Causes of the misses
 ======================
 
-At tt, 0.1 nA the VN loop of ``stscl_bias`` cycles with 76 mV peak to peak, so every tail of the
-array moves with it and no delay can be read. The redesign of the bias slice addresses this.
+At tt, 0.1 nA the VN loop of the first ``stscl_bias`` cycles with 76 mV peak to peak, so every
+tail of the array moves with it and no delay can be read. The redesigned bias slice (document
+"Replica bias stscl_bias") no longer cycles, but after the bench's step of IBIAS its VN loop
+recovers over milliseconds: in ``signoff run signoff/stscl.toml`` at commit ``64bc8c8`` VN still
+moves by 1.55 mV (ss) and 3.28 mV (tt) peak to peak at 1 nA over the last quarter before the
+first edge, against the bench's 1 mV, so the bench gives no figure at either corner. The figures
+of section 3 are those of the first bias slice.
 
 At ss, 0.3 V the tail current of the second buffer dips while its pair switches. In the same
 run's waveforms its least value during the edge is 0.37 nA at 1 nA (0.38 of the settled ISS) and

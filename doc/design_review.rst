@@ -10,10 +10,12 @@ Design review findings and status
 =======
 
 This table follows every finding of the design review of the architecture (findings DR-1 to
-DR-11) and every case of the second review of the plan (cases R2-1 to R2-5). For each it gives the
-failing case in one line, its severity, the fix taken or the reason for none, and the test, bench
-or run that covers it. A cover marked *planned* does not exist yet, and the item it covers stays
-in ``signoff/pending`` until it does.
+DR-11), every case of the second review of the plan (cases R2-1 to R2-5), the four findings of the
+review of the bias change (BR-1 to BR-4), and every case of the independent review of the
+redesigned bias slice (cases R3-1 to R3-9). For each it gives the failing case in one line, its
+severity, the fix taken or the reason for none, and the test, bench or run that covers it. A
+cover marked *planned* does not exist yet, and the item it covers stays in ``signoff/pending``
+until it does.
 
 The figures in section 4 come from schematic-level runs of ``cells/*.cdl`` on the sky130A
 combined models, with no mismatch (no seed applies). Each names its command and commit. The decks
@@ -92,20 +94,22 @@ The findings of the architecture review are listed below with their status in th
      - The bias loops were to be judged on a lone cell, with 2.7 fF on VP against 51 fF in the
        macro.
      - moderate
-     - Each loop's capacitor sits inside ``stscl_bias``. XCP (206 fF) is four times the macro's
-       load on VP.
-     - Rows ``bias_startup`` and ``bias_overshoot`` (built). The bias bench
+     - Each loop's compensation sits inside ``stscl_bias``: CN (2.6 pF) in the VN loop's R-C
+       zero and CM (0.39 pF) with CP (50 fF) in the VP loop, beside 51 fF of load gates on VP in
+       the macro. The loop bench runs with the macro's load.
+     - Rows ``bias_startup`` and ``bias_overshoot`` (built; every point misses, see section 6),
+       and ``bias_margin_vn`` and ``bias_margin_vp`` (built). The bias bench
        (``benches/bias.py``) hangs the extracted ``stscl_dly4`` less its bias slice, and a load
        equal to the macro's (13 extracted buffers on VN, 9 of them on VP), on the extracted
-       ``stscl_bias`` and prints the worst of both. Every point misses with the present loops.
+       ``stscl_bias`` and prints the worst of both.
    * - DR-9
      - A gate-driven PMOS pair at a common mode of VDD - VSW gets about 0.1 V of VSG.
      - moderate
-     - The amplifiers' PMOS inputs have their sources at VDD and no tail, so each sees a VSG of
-       VSW at every supply. Section 4.3 lists what this choice leaves open. The redesign of
-       ``stscl_bias`` answers it with an input stage whose current is a fixed multiple of IBIAS.
-     - Rows ``bias_error``, ``bias_startup`` and ``bias_overshoot`` (built). Every point misses
-       with the present amplifiers, and the pending rows carry the measured values.
+     - The redesigned amplifiers have a pfet_01v8_lvt pair of 8/4 um with a tail mirrored from
+       PB, a fixed multiple of IBIAS (document "Replica bias stscl_bias", section 3). At ss,
+       1 nA the pair needs more VSG than VSW leaves and the tails lose headroom (case R3-4).
+     - Rows ``bias_error``, ``bias_startup`` and ``bias_overshoot`` (built; every point misses
+       because no start locks within the bench's window) and ``analysis/bias_currents.py``.
    * - DR-10
      - Energy per output edge is 83 fJ to 138 fJ at 1 nA against a stretch row of 30 fJ.
      - moderate
@@ -298,14 +302,15 @@ even with no pin capacitance, and at tt, 0.1 nA they do not settle at all (a lim
 97 mV to 146 mV peak to peak at 0.3 V to 0.5 V). These misses stand in the pending rows
 ``stscl:spec:bias_*`` until the bias bench and the resized loops arrive.
 
-4.3 What the amplifier choice leaves open
------------------------------------------
+4.3 What the first amplifiers left open
+---------------------------------------
 
-The amplifiers' current is set by VSW and the corner, not by IBIAS, so at 0.1 nA the amplifiers
-are strong beside the tail's transconductance, and the preliminary Miller capacitor (XCC) does
-not hold the VN loop at tt (section 4.2). Their short input devices (L = 0.15 um) give a low
-gain, which leaves the replica's swing error of section 4.1 at up to 35 mV against the 5 mV of
-``bias_error``. Both belong to the bias bench and the sizing study.
+In the first ``stscl_bias`` the amplifiers' current was set by VSW and the corner, not by
+IBIAS, so at 0.1 nA the amplifiers were strong beside the tail's transconductance, and its Miller
+capacitor did not hold the VN loop at tt (section 4.2). Their short input devices (L = 0.15 um)
+gave a low gain, which left the replica's swing error of section 4.1 at up to 35 mV. The
+redesign (document "Replica bias stscl_bias") replaces both amplifiers; sections 5 and 6 give
+what it answers and what it leaves open.
 
 4.4 The bias bench against an operating point
 ---------------------------------------------
@@ -339,3 +344,140 @@ The two agree within 1.3 mV against a limit of 3 mV. The pin sits 14 mV and the 
 output 18 to 19 mV below VREF, so ``bias.error_v`` of that run (18.2 mV) agrees in size and sense
 with the operating point (19.0 mV). An exchange of VN and VP, or an error of the wrong sign, would
 differ by more than 25 mV.
+
+The check above ran on the first ``stscl_bias`` at commit ``9cd6929``. No start of the
+redesigned cell locks within the bench's window, so the check has no settled run to compare on
+it.
+
+5 Findings of the review of the bias change
+===========================================
+
+The four findings of the review of the changed plan, with what the redesign took and what covers
+each. The figures are those of ``signoff run signoff/stscl.toml`` at commit ``64bc8c8`` and of
+``.venv/bin/python analysis/bias_currents.py`` at the same commit, with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - BR-1
+     - The pin, pulled to VSS after a start from VN at VDD, is recharged only by the user's
+       source: 210 us at tt, 0.4 V, 1 nA, 1 pF.
+     - serious
+     - XSUP, a pfet_01v8 diode from VREF to the pin, under 0.0008 IBIAS in lock. It passes only
+       picoamperes within VSW of VREF (case R3-2), so the pin still charges at about IBIAS over
+       its capacitance, and CT adds 0.8 pF to it.
+     - Rows ``bias_startup`` and ``bias_startup_100p`` at 1 pF from VN at VDD (built, miss).
+   * - BR-2
+     - With 1 pF on the pin the VN loop has a few degrees of margin.
+     - serious
+     - A series R-C from the VN amplifier's output to VDD: CN (2.6 pF) and XANZ, a PMOS on PB
+       whose resistance follows 1/IBIAS. CT (0.8 pF) narrows the pin's capacitance to 0.8 to
+       1.8 pF.
+     - Rows ``bias_margin_vn`` (22 of 24 points meet; 41.3 and 42.9 degrees at tt, 1 nA, 0 pF,
+       0.5 and 0.4 V) and ``bias_margin_vp`` (58.2 to 80.2 degrees), from the loop bench
+       (``benches/loop.py``). ``analysis/cross_check.py loop`` holds the margin to a step
+       response, and ``tests/test_loop_bench.py`` holds the reader to two-pole and three-pole
+       loops of known margin and the probe to an ideal loop.
+   * - BR-3
+     - An amplifier fed from the VN mirror does not start from VN at VSS.
+     - serious
+     - While the pin stands above VREF, XSUN and XSUM pass its excess current to XSUD, and XSUK
+       mirrors four times that into PB, which feeds every amplifier. In lock XSUN draws 0.6% to
+       1.6% of IBIAS from the pin at 0.1 nA (1.6% at tt, 0.5 V).
+     - The bias bench from VN at VSS (built; no start locks within its window).
+   * - BR-4
+     - A tailed single stage cannot put VN or VP within 3 UT of VDD.
+     - serious
+     - VN is the voltage of a diode-connected tail copy (XANL, 72/0.6) fed through a current
+       gain of 14 (XANO, XANP, XANQ), so it lies wherever the replica needs it (0.075 to
+       0.19 V). VP is the drain of a common-source NMOS (XAPO) against a PB-biased PMOS (XAPS)
+       and reaches 62 mV from VDD.
+     - Row ``bias_error`` (built; in lock the pin lies -6.3 to +5.6 mV and NX -4.8 to -1.3 mV
+       from VREF, at the loop bench's operating points).
+
+6 Cases of the review of the redesigned bias
+============================================
+
+One reviewer who had no part in the redesign received the requirements and the new schematic
+(commit ``a54a024``, before its drawn revision) and worked the cases below at schematic level with
+the macro's load, tt and ss, 25 C, no mismatch. Its runs used the bias bench's own deck and
+readers, with windows up to 100 times the bench's. The revision drawn at ``64bc8c8`` changed the
+VN output mirror, CN (1156 to 1296 um^2) and the start-up branch (into PB instead of VN) after
+the review, which answers case R3-6 in part; the other cases stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Status and cover
+   * - R3-1
+     - CN is charged by the VN amplifier's tail of 0.08 to 0.37 IBIAS, so lock takes 2.0 to
+       27.8 ms at 1 nA and 12 to 70 ms at 0.1 nA; even all of IBIAS would take 407 us.
+     - serious
+     - A low-impedance sensed node at the pin, so that the VN loop is of type 1 with neither the
+       zero nor CN.
+     - Open, in the pending rows ``bias_startup``, ``bias_startup_100p`` and ``bias_error``;
+       covered by the bias bench.
+   * - R3-2
+     - The pre-charge diode passes 0.7 to 7.5 pA at 4 UT below VREF; the pin needs 604 us to
+       reach VREF at ss, 0.5 V, 1 nA, 1 pF.
+     - serious
+     - A pre-charge from VDD gated by a comparison of the pin with VREF, several IBIAS strong
+       and under 1 pA in lock.
+     - Open, in ``bias_startup``; covered by the bias bench from VN at VDD.
+   * - R3-3
+     - The VP loop slews through CM at its tail current: with VN held, 20 of 24 starts miss.
+     - serious
+     - About five times more tail current over CM, and a limit on XAPO's sink.
+     - Open, in ``bias_startup`` and ``bias_overshoot``.
+   * - R3-4
+     - The amplifier tails have 0.44 to 1.92 UT of VSD at ss, so their current varies 4.4 times.
+     - serious
+     - A second stage whose input level does not move with IBIAS, and a shorter pair.
+     - Open; ``analysis/bias_currents.py`` prints the tails (0.09 IBIAS at ss, 1 nA).
+   * - R3-5
+     - A step of IBIAS overshoots by 0.28 to 0.81 even from lock; the VN loop is of type 2 and
+       comes within 14 degrees of -180 below its crossing.
+     - serious
+     - The type-1 loop of R3-1.
+     - Open, in ``bias_overshoot``; the cross-check of the loop bench reads 0.16 to 0.32 for a
+       2% step at tt, 1 nA.
+   * - R3-6
+     - The VN start-up pair passes at most 44 pA (ss) into VN, where XANL takes most of it, so
+       the pin runs up to VDD.
+     - moderate
+     - Feed the pin's excess to the amplifier tails rather than VN.
+     - Taken at ``64bc8c8`` (XSUD and XSUK into PB); the bench still shows no lock within its
+       window.
+   * - R3-7
+     - XANZ is a current source beyond a few UT, so ZN is dragged up to 0.46 V below VDD and
+       recovers in 6.8 ms or more.
+     - moderate
+     - Keep the excursion of ON small, or the type-1 loop of R3-1.
+     - Open, in ``bias_startup``.
+   * - R3-8
+     - The static error reaches 4.48 mV of 5 mV with no mismatch.
+     - minor
+     - The fix of R3-4, with XANR at 4 UT or more.
+     - Open; the drawn cell reads -6.3 to +5.6 mV in lock (row ``bias_error``).
+   * - R3-9
+     - VP comes within 61 to 62 mV of a rail at four points.
+     - minor
+     - None new; the load width sets it (case R2-3).
+     - Recorded under R2-3.
+
+The reviewer found no second stable state on its schematic. On the drawn revision,
+``analysis/bias_currents.py`` finds a second operating point at ss, 0.3 V, 1 nA with the pin at
+VDD and the VN amplifier's tail at 0.002 IBIAS, where XANP cannot pass the current that the VN
+diode needs; no transient run has shown whether a start ends there.
+

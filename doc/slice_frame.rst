@@ -244,7 +244,7 @@ metal4 and metal5 over the extent of the capacitors and their stacks in ``stscl_
 8 Cells as built
 ================
 
-The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at commit ``6601c63``.
+The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at commit ``64bc8c8``.
 
 .. list-table::
    :header-rows: 1
@@ -260,13 +260,13 @@ The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at 
      - the NMOS strip of fourteen gates and the Y_N via beside the A_N gate, inside the side
        keep-outs
    * - ``stscl_bias``
-     - 42.32 x 13.60
-     - 92
-     - the VN amplifier, the VN replica, the VP amplifier and the VP replica in a row, the last
-       one's contacts and their metal1 inside the side keep-out, rounded up to whole sites
+     - 90.62 x 13.60
+     - 197
+     - the row of stacked MIM capacitors over the devices (section 6), whose devices end at
+       x 80.85, rounded up to whole sites
    * - ``stscl_dly4``
-     - 98.44 x 13.60
-     - 214
+     - 146.74 x 13.60
+     - 319
      - ``stscl_bias``, four ``stscl_buf`` and the end strip of 0.92
 
 9 Building and checking

@@ -480,6 +480,27 @@ def test_step_run_folder_is_read(tmp_path):
     assert step == pytest.approx(0.7e-3, rel=1e-3)
 
 
+# a run that stops within half a step of the plan (the deck's six digits)
+# is read, one that stops a whole step short is not
+@pytest.mark.parametrize("short, read", [(0.4, True), (1.0, False)])
+def test_step_run_stop_rounding(tmp_path, short, read):
+    plan = cross_check.step_plan(3e3, 1e-9)
+    write_step(str(tmp_path), plan)
+    path = tmp_path / "wave.txt"
+    lines = path.read_text().splitlines()
+    if short < 1:
+        words = lines[-1].split()
+        lines[-1] = f" {float(words[0]) - short * plan['step']:.15e} {words[1]}"
+    else:
+        lines = lines[:-1]
+    path.write_text("\n".join(lines) + "\n")
+    if read:
+        cross_check.read_step(str(tmp_path), plan)
+    else:
+        with pytest.raises(cross_check.CrossCheckError, match="before its stop"):
+            cross_check.read_step(str(tmp_path), plan)
+
+
 @pytest.mark.parametrize("garble, log", [
     (lambda lines: lines[:len(lines) // 2], None),
     (lambda lines: [lines[0].replace("v(vn)", "v(vp)")] + lines[1:], None),

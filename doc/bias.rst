@@ -128,7 +128,7 @@ gates on the other), and reads the phase margin where the loop gain falls throug
 
 The crossovers lie at 1.1 to 2.6 kHz at 1 nA and 84 to 257 Hz at 0.1 nA. The drawn cell reads
 about 9 degrees less than its schematic at the two failing points. The margin is held once to a
-step response: ``.venv/bin/python analysis/cross_check.py loop --vdd V`` (commit ``64bc8c8``,
+step response: ``.venv/bin/python analysis/cross_check.py loop --vdd V`` (commit ``39deb23``,
 extracted cell, tt, 1 nA, 0 pF) steps IBIAS by 2% from lock and compares VN's overshoot with that
 of a second-order loop of the same margin. At 0.3, 0.4 and 0.5 V the overshoots are 0.156, 0.294
 and 0.320 against 0.161, 0.256 and 0.274, within the check's limit of 0.20.

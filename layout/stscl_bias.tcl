@@ -73,17 +73,21 @@ namespace eval slice {
         return $size
     }
 
+    # a device's finger against the first device's, in one strip or array
+    proc shared_finger {first device size name where} {
+        foreach key {type finger l} {
+            if {[dict get $size $key] ne [dict get $first $key]} {
+                error "[lindex $device 0] does not share the $key of $name in one $where"
+            }
+        }
+    }
+
     # A strip of one device's fingers, or of several devices' that share the
     # strip's transistor type, finger width and length.
     proc role_strip {cell devices x0 y0 items} {
         set first [size $cell [lindex $devices 0 0]]
         foreach device $devices {
-            set size [strip_fingers $cell $device $items]
-            foreach key {type finger l} {
-                if {[dict get $size $key] ne [dict get $first $key]} {
-                    error "[lindex $device 0] does not share the $key of [lindex $devices 0 0] in one strip"
-                }
-            }
+            shared_finger $first $device [strip_fingers $cell $device $items] [lindex $devices 0 0] strip
         }
         set strip [fet_strip [dict get $first type] $x0 $y0 [dict get $first finger] [dict get $first l] $items]
         return [dict merge $strip [dict create type [dict get $first type] l [dict get $first l] items $items]]
@@ -104,12 +108,7 @@ namespace eval slice {
         }
         set first [size $cell [lindex $devices 0 0]]
         foreach device $devices {
-            set size [rows_fingers $cell $device $lists]
-            foreach key {type finger l} {
-                if {[dict get $size $key] ne [dict get $first $key]} {
-                    error "[lindex $device 0] does not share the $key of [lindex $devices 0 0] in one array"
-                }
-            }
+            shared_finger $first $device [rows_fingers $cell $device $lists] [lindex $devices 0 0] array
         }
         dict with first {}
         set pitch [expr {$l + [inner_diffusion]}]

@@ -2,7 +2,7 @@
 #  Makefile    views, checks and sign-off of the STSCL library
 # ---------------------------------------------------------------------------
 
-CELLS    := stscl_buf stscl_bias stscl_dly4
+CELLS    := stscl_buf stscl_bias stscl_dly4 stscl_latch stscl_div2
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -14,7 +14,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 SPICE    := $(CELLS:%=build/extracted/%.spice)
 LAYOUT   := $(wildcard layout/*.tcl)
 LIBS     := stscl__tt_025C_0v40.lib stscl__ss_025C_0v30.lib
-MODELS   := stscl_buf
+MODELS   := stscl_buf stscl_latch stscl_div2
 
 export PDK_ROOT PDK
 
@@ -54,6 +54,7 @@ lef-update: $(LEF)
 lib: $(LIBS:%=build/lib/%)
 
 $(LIBS:%=build/lib/%) &: build/extracted/stscl_buf.spice build/extracted/stscl_bias.spice \
+        build/extracted/stscl_latch.spice build/extracted/stscl_div2.spice \
         $(wildcard char/*.py) signoff/stscl.toml $(VENV_OK)
 	$(PYTHON) char/characterise.py --lib-dir build/lib --out build/char
 
@@ -68,10 +69,12 @@ $(MODELS:%=build/verilog/%.v) &: $(LIBS:%=lib/%) verilog/generate.py signoff/sts
 	mkdir -p build/verilog
 	$(PYTHON) verilog/generate.py --out build/verilog
 
-# array against kit cells, with the kit's own DRC deck
-abutment: build/gds/stscl_dly4.gds $(VENV_OK)
+# array against kit cells, and two dividers side by side, with the kit's own DRC deck
+abutment: build/gds/stscl_dly4.gds build/gds/stscl_div2.gds $(VENV_OK)
 	$(PYTHON) layout/abut_drc.py --gds build/gds/stscl_dly4.gds --cell stscl_dly4 \
 	    --out build/abutment
+	$(PYTHON) layout/abut_drc.py --gds build/gds/stscl_div2.gds --cell stscl_div2 --copies 2 \
+	    --out build/abutment_div2
 
 # sign-off
 signoff: layout extract lib verilog $(VENV_OK)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-#  characterise.py    Liberty of the STSCL buffer from extracted netlists
+#  characterise.py    Liberty of the STSCL cells from extracted netlists
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -19,7 +19,9 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "analysis"))
 import liberty_writer  # noqa: E402
 import measure  # noqa: E402
+import sequential  # noqa: E402
 import spicerun  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 CONFIG     = "signoff/stscl.toml"
 EXTRACTED  = "build/extracted/{cell}.spice"
@@ -286,50 +288,255 @@ def cell_tables(runs, area, vdd):
 
 
 # ---------------------------------------------------------------------------
+#  Latch and divider
+# ---------------------------------------------------------------------------
+
+SEQUENTIAL = (sequential.LATCH, sequential.DIVIDER)
+
+
+# the pairs that a sequential cell's runs drive, by role
+def cell_pairs(cell):
+    return {role: cell[role] for role in ("data", "clock") if role in cell}
+
+
+# Power-up values of the start key as an .ic line: ports by name, inner nets
+# inside the instance.
+def start_line(settings, vdd):
+    start = settings.get("start", {})
+    ports = {port.lower() for port in settings["ports"].split()}
+    parts = []
+    for net, text in start.items():
+        node = net.lower() if net.lower() in ports else f"xdut.{net.lower()}"
+        parts.append(f"v({node}) = {level(text, vdd):.6g}")
+    return ".ic " + " ".join(parts) if parts else ""
+
+
+def sequential_settings(project, cell, corner):
+    settings = cell_settings(project, cell["name"])
+    vdd = corner["vdd"]
+    pins = [pin for pair in cell_pairs(cell).values() for pin in pair]
+    levels = pin_levels(settings, pins[0], vdd)
+    for pin in pins[1:]:
+        if pin_levels(settings, pin, vdd) != levels:
+            raise CharError(f"{cell['name']}: {pin} has other levels than {pins[0]}")
+    return {"corner": corner, "levels": levels, "vdd": vdd, "models": spicerun.MODELS,
+            "output_levels": pin_levels(settings, cell["outputs"][0], vdd),
+            "ports": " ".join(port.lower() for port in settings["ports"].split()),
+            "fixture": settings["fixture"].strip(), "start": start_line(settings, vdd),
+            "netlist": os.path.join(ROOT, EXTRACTED.format(cell=cell["name"])),
+            "fixture_netlist": os.path.join(ROOT, EXTRACTED.format(cell="stscl_bias"))}
+
+
+# one grid run of a sequential cell: its deck and how to cut its waveform
+def grid_run(settings, cell, run, slew, load):
+    levels = settings["levels"]
+    if run == "data":
+        plan, what, title = sequential.data_plan, "data to output", "clock high, data up and down"
+    elif cell["kind"] == "latch":
+        plan, what = sequential.latch_clock_plan, "clock to output"
+        title = "data changed while holding, then the clock opens the latch"
+    else:
+        plan, what = sequential.divider_plan, "clock to output"
+        title = "two rising clock edges from the start state"
+    roles, cuts, stop = plan(levels, slew, load)
+    pairs = {cell[role]: points for role, points in roles.items() if role in cell}
+    start = settings["start"] if cell["kind"] == "divider" else ""
+    text = sequential.deck(settings, cell, what, title, pairs, start, stop, load, slew)
+    return text, cuts, sequential.probes(cell, pairs)
+
+
+# The two windows of a grid run, each holding one edge of its related pin,
+# and the windows of their energies: a divider's clock periods.
+def grid_windows(wave, cell, run, cuts):
+    end = wave["time"][-1] + 1
+    if run == "data":
+        spans = ((0.0, cuts[0]), (cuts[0], end))
+    elif cell["kind"] == "latch":
+        spans = ((cuts[0], cuts[1]), (cuts[2], end))
+    else:
+        spans = ((cuts[0], cuts[1]), (cuts[2], cuts[3]))
+    energy = ((cuts[0], cuts[2]), (cuts[2], end)) if cell["kind"] == "divider" else spans
+    return ([sequential.window(wave, begin, stop) for begin, stop in spans],
+            [sequential.window(wave, begin, stop) for begin, stop in energy])
+
+
+# Setup and hold of the latch's data against the closing clock edge, for a
+# rising and a falling data edge.
+def constraint_search(settings, cell, kind, edge, folder):
+    old, new = (0, 1) if edge == "rise" else (1, 0)
+    slew, load = sequential.EDGE, 0.0
+    count = [0]
+
+    def trial(offset):
+        roles, stop = sequential.constraint_plan(settings["levels"], slew, load, offset, old, new, kind)
+        pairs = {cell[role]: points for role, points in roles.items()}
+        text = sequential.deck(settings, cell, f"{kind} trial", f"data {edge} {offset * 1e6:.4g} us "
+                               f"from the closing edge", pairs, "", stop, load, slew,
+                               sequential.TRIAL)
+        run_folder = os.path.join(folder, f"trial_{count[0]:02d}")
+        count[0] += 1
+        spicerun.run_deck(run_folder, text)
+        wave = measure.read_wave(os.path.join(run_folder, "wave.txt"), sequential.probes(cell, pairs))
+        value = sequential.stored(wave, settings["levels"])
+        if kind == "setup":
+            return value == new
+        return value == old and sequential.stands(wave, settings["output_levels"])
+
+    reach = sequential.REACH * sequential.time_constant(load)
+    return sequential.constraint_value(sequential.boundary(trial, reach))
+
+
+def sequential_cell(cell, settings, runs, constraints, area):
+    vdd = settings["vdd"]
+    outputs = cell["outputs"]
+    clock, clock_n = cell["clock"]
+    senses = {"data": ("positive_unate", "negative_unate"), "clock": (None, None)}
+    caps, leak, arcs = {}, {}, {output: [] for output in outputs}
+    for run, grid in runs.items():
+        related = cell[run][0]
+        for edges in grid.values():
+            for edge in edges:
+                for pin, value in edge["caps"].items():
+                    caps.setdefault(pin, []).append(value)
+        first = grid[0, 0]
+        if run == "data":
+            leak[f"{clock} & !{related}"] = [edges[0]["static_before"] for edges in grid.values()]
+            leak[f"{clock} & {related}"] = [edges[0]["static_after"] for edges in grid.values()]
+        elif cell["kind"] == "divider":
+            leak[f"!{clock}"] = [edges[0]["static_before"] for edges in grid.values()]
+            leak[clock] = [edges[0]["static_after"] for edges in grid.values()]
+        if not first[0]["rises"]:
+            raise CharError(f"{cell['name']}: the first edge of {related} is not a rise")
+        edge_type = None if run == "data" else "rising_edge"
+        made = sequential.arc_tables(grid, outputs, LOADS, vdd, related, senses[run], edge_type)
+        for index, output in enumerate(outputs):
+            if index:
+                del made[output]["rise_power"], made[output]["fall_power"]
+            arcs[output].append(made[output])
+    functions = {outputs[0]: "IQ", outputs[1]: "IQN"}
+    states = [(when, float(np.mean(values))) for when, values in leak.items()]
+    inputs = [pin for role in ("data", "clock") if role in cell for pin in cell[role]]
+    return {
+        "name": cell["name"], "area": area, "bias_pins": cell["bias"], "state": cell["state"],
+        "clocks": (clock,), "inputs": [(pin, float(np.mean(caps[pin]))) for pin in inputs],
+        "leakage": float(np.mean([power for _, power in states])), "leakage_states": states,
+        "constraints": constraints,
+        "outputs": [{"name": output, "function": functions[output], "arcs": arcs[output]}
+                    for output in outputs],
+    }
+
+
+def sequential_runs(cell):
+    return ("data", "clock") if cell["kind"] == "latch" else ("clock",)
+
+
+# ---------------------------------------------------------------------------
 #  Main
 # ---------------------------------------------------------------------------
 
 def characterise(config_path, out, lib_dir, workers, only=None):
     project, found = corners(config_path)
     settings = cell_settings(project, CELL["name"])
-    area = lef_area(os.path.join(ROOT, LEF.format(cell=CELL["name"])))
-    for cell in (CELL["name"], "stscl_bias"):
+    found = [corner for corner in found if not only or corner["name"] in only]
+    names = [CELL["name"]] + [cell["name"] for cell in SEQUENTIAL]
+    areas = {name: lef_area(os.path.join(ROOT, LEF.format(cell=name))) for name in names}
+    for cell in names + ["stscl_bias"]:
         path = os.path.join(ROOT, EXTRACTED.format(cell=cell))
         if not os.path.isfile(path):
             raise CharError(f"no extracted netlist {path}: run make extract first")
+
+    # grid runs of every cell
     jobs, keys = [], []
     for corner in found:
-        if only and corner["name"] not in only:
-            continue
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(LOADS):
                 folder = os.path.join(out, corner["name"], f"s{i}_l{j}")
                 jobs.append((folder, deck(corner, settings, slew, load)))
-                keys.append((corner, i, j))
+                keys.append((corner, CELL["name"], None, i, j, None))
+        for cell in SEQUENTIAL:
+            cell_set = sequential_settings(project, cell, corner)
+            for run in sequential_runs(cell):
+                for i, slew in enumerate(SLEWS):
+                    for j, load in enumerate(LOADS):
+                        folder = os.path.join(out, corner["name"], cell["name"], f"{run}_s{i}_l{j}")
+                        text, cuts, probes = grid_run(cell_set, cell, run, slew, load)
+                        jobs.append((folder, text))
+                        keys.append((corner, cell["name"], run, i, j, (cuts, probes)))
     folders = spicerun.run_all(jobs, workers)
+
+    # setup and hold of the latch, each search in a thread of its own
+    latch = sequential.LATCH
+    searches = [(corner, kind, edge) for corner in found for kind in ("setup", "hold")
+                for edge in ("rise", "fall")]
+
+    def search(item):
+        corner, kind, edge = item
+        folder = os.path.join(out, corner["name"], latch["name"], f"{kind}_{edge}")
+        return constraint_search(sequential_settings(project, latch, corner), latch, kind, edge, folder)
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        values = list(pool.map(search, searches))
+    constraints = {}
+    for (corner, kind, edge), value in zip(searches, values):
+        entry = constraints.setdefault(corner["name"], {}).setdefault(kind, {})
+        entry[edge] = value
+
+    # measurements
     runs = {}
-    for (corner, i, j), folder in zip(keys, folders):
-        wave = measure.read_wave(os.path.join(folder, "wave.txt"), PROBES)
-        levels = pin_levels(settings, "A", corner["vdd"])
-        first, second = split(wave, SLEWS[i], LOADS[j])
+    for (corner, name, run, i, j, extra), folder in zip(keys, folders):
         try:
-            runs.setdefault(corner["name"], {})[i, j] = (
-                measure_run(first, levels, corner["vdd"]),
-                measure_run(second, levels, corner["vdd"]))
-        except measure.MeasureError as error:
+            if name == CELL["name"]:
+                wave = measure.read_wave(os.path.join(folder, "wave.txt"), PROBES)
+                levels = pin_levels(settings, "A", corner["vdd"])
+                first, second = split(wave, SLEWS[i], LOADS[j])
+                runs.setdefault((corner["name"], name), {})[i, j] = (
+                    measure_run(first, levels, corner["vdd"]),
+                    measure_run(second, levels, corner["vdd"]))
+                continue
+            cell = next(entry for entry in SEQUENTIAL if entry["name"] == name)
+            cuts, probes = extra
+            cell_set = sequential_settings(project, cell, corner)
+            wave = measure.read_wave(os.path.join(folder, "wave.txt"), probes)
+            source = cell[run][0].lower()
+            charged = cell[run]
+            timed, spent = grid_windows(wave, cell, run, cuts)
+            edges = []
+            for part, period in zip(timed, spent):
+                edge = sequential.measure_edge(part, source, cell_set["levels"], corner["vdd"],
+                                               cell["outputs"], charged)
+                if cell["kind"] == "divider":
+                    edge["energy"] = sequential.segmented_energy(
+                        period, source, cell_set["levels"], corner["vdd"], sequential.ramp_of(SLEWS[i]))
+                edges.append(edge)
+            runs.setdefault((corner["name"], name), {}).setdefault(run, {})[i, j] = edges
+        except (measure.MeasureError, sequential.SequentialError) as error:
             raise CharError(f"{folder}: {error}")
+
+    # Liberty, one file a corner
     written = []
     for corner in found:
-        if corner["name"] not in runs:
-            continue
         name = os.path.splitext(os.path.basename(corner["lib"]))[0]
-        cell = cell_tables(runs[corner["name"]], area, corner["vdd"])
+        cells = [cell_tables(runs[corner["name"], CELL["name"]], areas[CELL["name"]], corner["vdd"])]
+        for cell in SEQUENTIAL:
+            checks = {}
+            if cell["kind"] == "latch":
+                entry = constraints[corner["name"]]
+                clock = cell["clock"][0]
+                checks[cell["data"][0]] = [
+                    {"related": clock, "type": "setup_falling", **entry["setup"]},
+                    {"related": clock, "type": "hold_falling", **entry["hold"]}]
+            try:
+                cells.append(sequential_cell(cell, sequential_settings(project, cell, corner),
+                                             runs[corner["name"], cell["name"]], checks,
+                                             areas[cell["name"]]))
+            except sequential.SequentialError as error:
+                raise CharError(f"{cell['name']} at {corner['name']}: {error}")
         low, high = pin_levels(settings, "A", corner["vdd"])
         text = liberty_writer.HEADER.format(file=os.path.basename(corner["lib"]),
                                      process=corner["process"], temp=corner["temp"],
                                      vdd=corner["vdd"], vsw=high - low,
                                      ibias=fixture_current(settings["fixture"]))
-        text += liberty_writer.library(name, corner, [cell], (SLEWS, LOADS))
+        text += liberty_writer.library(name, corner, cells, (SLEWS, LOADS))
         path = os.path.join(lib_dir, os.path.basename(corner["lib"]))
         os.makedirs(lib_dir, exist_ok=True)
         with open(path, "w") as handle:
@@ -339,7 +546,7 @@ def characterise(config_path, out, lib_dir, workers, only=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Liberty of the STSCL buffer")
+    parser = argparse.ArgumentParser(description="Liberty of the STSCL cells")
     parser.add_argument("--config", default=os.path.join(ROOT, CONFIG))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "char"))
     parser.add_argument("--lib-dir", default=os.path.join(ROOT, "build", "lib"))
@@ -348,7 +555,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         written = characterise(args.config, args.out, args.lib_dir, args.workers, args.corner)
-    except (CharError, measure.MeasureError, liberty_writer.LibertyError, spicerun.RunError) as error:
+    except (CharError, measure.MeasureError, sequential.SequentialError, liberty_writer.LibertyError,
+            spicerun.RunError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -128,11 +128,17 @@ def cell_group(cell, shape):
                   f"    value : {number(power / POWER_UNIT)};", "  }"]
     lines += ["  pg_pin(VDD) {", "    voltage_name : VDD;", "    pg_type : primary_power;", "  }",
               "  pg_pin(VSS) {", "    voltage_name : VSS;", "    pg_type : primary_ground;", "  }"]
+    lines += ["  " + line for line in cell.get("state", [])]
     for pin in cell["bias_pins"]:
         lines += [f"  pin({pin}) {{", "    direction : input;", "  }"]
     for pin, capacitance in cell["inputs"]:
-        lines += [f"  pin({pin}) {{", "    direction : input;",
-                  f"    capacitance : {number(capacitance / CAP_UNIT)};", "  }"]
+        lines += [f"  pin({pin}) {{", "    direction : input;"]
+        if pin in cell.get("clocks", ()):
+            lines.append("    clock : true;")
+        lines.append(f"    capacitance : {number(capacitance / CAP_UNIT)};")
+        for check in cell.get("constraints", {}).get(pin, []):
+            lines += indent(constraint(check), 2)
+        lines.append("  }")
     for output in cell["outputs"]:
         lines += indent(output_pin(output, shape), 1)
     lines.append("}")
@@ -143,8 +149,11 @@ def output_pin(output, shape):
     lines = [f"pin({output['name']}) {{", "  direction : output;",
              f'  function : "{output["function"]}";']
     for arc in output["arcs"]:
-        lines += ["  timing() {", f'    related_pin : "{arc["related"]}";',
-                  f"    timing_sense : {arc['sense']};"]
+        lines += ["  timing() {", f'    related_pin : "{arc["related"]}";']
+        if arc.get("type"):
+            lines.append(f"    timing_type : {arc['type']};")
+        if arc.get("sense"):
+            lines.append(f"    timing_sense : {arc['sense']};")
         for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += indent(table(group, "delay_template", arc[group], TIME_UNIT, shape), 2)
         lines.append("  }")
@@ -156,3 +165,14 @@ def output_pin(output, shape):
         lines.append("  }")
     lines.append("}")
     return lines
+
+
+# A setup or hold check of an input against its clock, one value for each
+# edge of the input (scalar tables).
+def constraint(check):
+    lines = ["timing() {", f'  related_pin : "{check["related"]}";',
+             f"  timing_type : {check['type']};"]
+    for edge in ("rise", "fall"):
+        lines += [f"  {edge}_constraint(scalar) {{",
+                  f'    values("{number(check[edge] / TIME_UNIT)}");', "  }"]
+    return lines + ["}"]

@@ -36,8 +36,9 @@ compares fresh copies with them (``rebuilt``).
      - ``verilog/CELL.v``
      - ``verilog/generate.py``, from both Liberty files
 
-The first release characterises ``stscl_buf``. ``stscl_bias`` has no logic and ``stscl_dly4`` is
-a test array, so their benches (bias and delay) stand in for their logic.
+The library characterises ``stscl_buf``, ``stscl_latch`` and ``stscl_div2``. ``stscl_bias`` has
+no logic and ``stscl_dly4`` is a test array, so their benches (bias and delay) stand in for their
+logic. Sections 2 and 3 describe the buffer, section 4 the latch and the divider.
 
 2 Method
 ========
@@ -125,3 +126,87 @@ figures within 2%. ``logic`` and ``liberty`` passed for ``stscl_buf`` at both co
 The rise slew is several times the fall slew. A rising output is charged by its load alone, whose
 current falls as the node nears VDD, while a falling output is pulled down by the whole tail
 current.
+
+4 Latch and divide-by-two
+=========================
+
+``stscl_latch`` is described in Liberty by a ``latch`` group (enable CLK, data D) and
+``stscl_div2`` by an ``ff`` group clocked on CLK whose next state is Q_N, with Q and Q_N as
+the functions IQ and IQN. Their runs are written by ``char/sequential.py`` on the same grid,
+fixture and thresholds as the buffer's. The runs and the figures taken from them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - figure
+     - run
+   * - latch, D to Q and Q_N
+     - CLK held high, D up then down, as the buffer's A
+   * - latch, CLK to Q and Q_N (rising edge)
+     - CLK down, D changed while the latch holds, CLK up, once with D high and once with D low
+   * - divider, CLK to Q and Q_N (rising edge)
+     - two clock periods from the start state of ``signoff/stscl.toml`` (Q low), each rising
+       edge timed in a window of its own
+   * - divider energy
+     - the supply energy of the whole clock period in which Q makes the edge (Q moves once a
+       period, and the master moves at the falling edge), each state less its own settled
+       current
+   * - latch setup and hold
+     - scalar values against the falling edge of CLK, for a rising and a falling D, found by a
+       bisection of ten steps over plus and minus five RL CL, with 0.5 us edges and no load
+       on the outputs
+
+A setup trial passes when the latch ends holding the new value of D. A hold trial passes when
+it ends holding the old value and neither Q nor Q_N has moved by more than half of its stated
+swing (the output levels of ``signoff/stscl.toml``). An unloaded output and sharp edges let the
+data reach the output sooner before the latch closes, so they give the latest hold boundary.
+The Liberty value lies 10% of the boundary (at least 20 ns) on the safe side.
+
+The Verilog generator writes the latch as a level-sensitive ``always`` block and the divider as
+a toggle on the rising clock edge whose state starts at the parameter START (1'b0, the state
+that the start key of ``signoff/stscl.toml`` gives the transistors). Edge arcs become edge
+paths such as ``(posedge CLK => (Q : D))``, and setup and hold a ``$setuphold`` check with the
+larger of the rise and fall values.
+
+The figures below are the middle grid point (4 us, 10 fF) of the Liberty files that
+``char/characterise.py`` wrote on the tree of the commit that adds this section, in ns unless
+stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 0.40 V
+     - ss, 0.30 V
+   * - latch D to Q, rise, fall
+     - 6676, 4060
+     - 6730, 4767
+   * - latch CLK to Q, rise, fall
+     - 10099, 8930
+     - 10291, 9166
+   * - latch setup, D rise, D fall
+     - 79, 137
+     - 79, 137
+   * - latch hold, D rise, D fall
+     - 1031, 967
+     - 1096, 1031
+   * - divider CLK to Q, rise, fall
+     - 13537, 11320
+     - 13924, 11638
+   * - capacitance of D, CLK (latch), CLK (divider) (fF)
+     - 9.44, 50.9, 109.7
+     - 9.59, 51.8, 111.3
+   * - leakage of latch, divider (nW)
+     - 0.402, 0.798
+     - 0.300, 0.583
+
+In the run of ``signoff run signoff/stscl.toml --only arcs,liberty,rebuilt`` on that tree, the
+latch's setup and hold passed at both corners (the cell works at each value and is disturbed
+30% short of it), and 173 of the 174 arcs items passed. The one miss is the divider's energy at
+tt, listed in ``signoff/pending``: signoff adds rise_power and fall_power of Q, each the energy of
+one clock period here (-1.09 and -0.94 fJ at 1 us, 2 fF), and compares the sum (-2.03 fJ) with one
+rise and one fall of CLK (-0.83 fJ in its run). At ss the same sum agrees within the factor of
+1.35 only because its first period reads -0.44 fJ, while the bias fixture is still recovering
+from the start.

@@ -481,3 +481,65 @@ The reviewer found no second stable state on its schematic. On the drawn revisio
 VDD and the VN amplifier's tail at 0.002 IBIAS, where XANP cannot pass the current that the VN
 diode needs; no transient run has shown whether a start ends there.
 
+
+7 Cases of the sequential cells
+===============================
+
+The cases below were found while ``stscl_latch`` and ``stscl_div2`` were sized and drawn. Each
+names the run behind it. Runs marked "scratch" were made with a transient script that is not in
+the repository, on the schematic latches with the extracted ``stscl_bias`` as fixture, so their
+figures cannot be reproduced from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 10 38
+
+   * - case
+     - failing case
+     - severity
+     - fix and cover
+   * - SQ-1
+     - A divider of drive 2 (tail, clock pair and loads doubled, pairs 4/0.6) loses its clock
+       steering at 0.4 and 0.5 V. The clock device that is on sits at 0.5 to 2 mV of VDS, so the
+       one that is off passes 15 to 35 % of the tail into the other pair, and the divider
+       oscillates at a 16 kHz clock at tt and ss, 0.4 and 0.5 V (scratch). Pairs of 5/0.6 still
+       oscillate at a 4 kHz clock at tt and ss 0.5 V; pairs of 8/0.6 steer but fail 80 kHz at ss
+       0.3 V, no faster than drive 1 (scratch).
+     - serious
+     - ``stscl_div2`` takes two ``stscl_latch`` of drive 1, whose pair current of 0.25 nA/um
+       steers at every point down to a 4 kHz clock (scratch). Covered by ``div2_fmax``, which
+       starts its search at 16 kHz at every corner and supply.
+   * - SQ-2
+     - The drawn divider misses ``div2_fmax``: 43.3 kHz at ss 0.3 V and 47.3 to 56.2 kHz at the
+       other five points, against 81.2 to 100.9 kHz for its schematic (``signoff sim
+       signoff/stscl.toml div2`` with and without ``--schematic``). The metal2 lanes that join
+       the two latches add 12.6 and 13.1 fF of wiring to Q and Q_N and 8.2 and 8.4 fF to M and
+       M_N (``build/extracted/stscl_div2.spice``), against about 17 fF of device charge.
+     - serious
+     - Open, in the pending row of ``div2_fmax``. Shorter joins (M and M_N by abutment on the
+       chain tracks, the feedback alone on a lane) or a higher drive with pairs scaled for
+       steering (SQ-1) are the candidates.
+   * - SQ-3
+     - The schematic ``stscl_bias`` has a second operating point at ss 0.3 V, 1 nA, with the pin
+       at 0.35 V and the tails of a latch at 0.81 IBIAS; a divider's schematic proof on it reads
+       60 to 65 kHz at ss 0.3 V (scratch). The extracted cell locks (pin at 0.106 V).
+     - moderate
+     - The schematic proof of ``div2_fmax`` takes the extracted bias as fixture (the default
+       value of ``bias_fixture`` in ``signoff/stscl.toml``). The second state is the one that
+       ``analysis/bias_currents.py`` found (section 6).
+   * - SQ-4
+     - With its specify delays in force, iverilog delays the divider model's power-up value too,
+       so Q is unknown for one clock-to-output delay (13 us at tt) before it divides.
+     - minor
+     - Open. ``tests/test_div2_model.py`` holds the model to dividing from time 0 without the
+       delays, and from the first edge with them.
+   * - SQ-5
+     - The divider's Liberty energy does not agree with signoff's ``arcs`` run at tt: the sum of
+       Q's rise_power and fall_power is -2.03 fJ (1 us, 2 fF) against -0.83 fJ for one rise and
+       one fall of CLK. Each entry is the energy of one clock period (-1.09 and -0.94 fJ), and Q
+       moves once a period, so the sum covers two periods. At ss the first period reads -0.44 fJ
+       against -1.76 fJ for the second, because the bias fixture recovers for tens of
+       microseconds after the start and after each edge (the supply current moves by 3 %).
+     - minor
+     - Open, in ``signoff/pending``. The figures are a few femtojoules against 24 fJ of standing
+       energy in one period of a 32.768 kHz clock (0.80 nW at tt, from the Liberty leakage).

@@ -68,7 +68,9 @@ that cell's edge.
 ========
 
 The four tracks are metal2, 0.28 wide, at the heights below in every slice. A slice places no
-metal2 at a track's height unless it is that track's net.
+metal2 at a track's height unless it is that track's net. Metal2 at other heights is allowed
+inside a slice; ``stscl_latch`` uses it only for its two top pins, ``stscl_div2`` for its lanes
+(section 4.1).
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +132,113 @@ below.
      - 12.825 to 13.80
      - at the right edge, from a metal1 run that crosses the strip from the Y_N column
 
+The pieces of ``stscl_latch`` are listed below. Its inputs come down the input gates in li1 to
+vias on their tracks, as in ``stscl_buf``, and its outputs leave from their columns of the pair
+strip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 22 44
+
+   * - net
+     - track
+     - x
+     - ends
+   * - D
+     - chain high
+     - 0 to 1.565
+     - over the D gate
+   * - D_N
+     - chain low
+     - 0 to 2.445
+     - over the D_N gate
+   * - Q
+     - chain high
+     - 2.565 to 21.62
+     - at the right edge, from the Q column of the pair strip
+   * - Q_N
+     - chain low
+     - 4.325 to 21.62
+     - at the right edge, from the last Q_N column of the pair strip
+
+The pieces of ``stscl_div2`` are listed below. Each carries a metal1 riser from a via on the
+piece up to the net's lane (section 4.1), so a divider's Q and Q_N pieces meet the CLK and CLK_N
+pieces of a divider abutted on its right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 22 44
+
+   * - net
+     - track
+     - x
+     - ends
+   * - CLK
+     - chain high
+     - 0 to 0.82
+     - at the riser to the CLK lane, x 0.66
+   * - CLK_N
+     - chain low
+     - 0 to 1.28
+     - at the riser to the CLK_N lane, x 1.12
+   * - Q
+     - chain high
+     - 42.51 to 44.16
+     - at the right edge, from the riser of the Q lane, x 42.67
+   * - Q_N
+     - chain low
+     - 42.97 to 44.16
+     - at the right edge, from the riser of the Q_N lane, x 43.13
+
 ``stscl_bias`` has no chain pieces, and its chain heights hold no metal2.
+
+4.1 Metal2 lanes inside ``stscl_div2``
+--------------------------------------
+
+``stscl_div2`` joins its two latch bodies, and each body to its ports, on six metal2 lanes
+0.28 wide above the chain tracks, one for each net, at the heights below. Every li1 point of a
+body that belongs on a net (the D and D_N gate contacts, a point on the Q and Q_N nets, and the
+middle gate of each clock row) drops to its lane in metal1, 0.23 wide, with a via1 at the lane.
+The drops stand at least 0.44 apart, so a drop passes the via pad of another at any height. The
+lanes lie over the load wells, where the loads have no metal1 below the VP track and no metal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 50
+
+   * - lane
+     - centre y
+     - x
+     - joins
+   * - CLK
+     - 6.60
+     - 0.50 to 29.585
+     - the CLK piece, the master's CLK_N row, the slave's CLK row
+   * - CLK_N
+     - 7.16
+     - 0.96 to 40.145
+     - the CLK_N piece, the master's CLK row, the slave's CLK_N row
+   * - Q
+     - 7.72
+     - 2.945 to 42.83
+     - the master's D_N gate, the slave's Q, the Q piece
+   * - Q_N
+     - 8.28
+     - 2.065 to 43.29
+     - the master's D gate, the slave's Q_N, the Q_N piece
+   * - M
+     - 8.84
+     - 4.705 to 22.865
+     - the master's Q, the slave's D gate
+   * - M_N
+     - 9.40
+     - 1.625 to 23.745
+     - the master's Q_N, the slave's D_N gate
+
+The lanes stand 0.56 apart, which leaves 0.28 between two lanes, twice met2.2, and each via pad
+(0.32 by 0.26) lies within its lane. The highest centre allowed is 11.86, where a lane keeps
+met2.2 (0.14) to the VP track, which leaves room for ten lanes. M and M_N carry net labels, so
+extraction keeps their names for the start values that sign-off sets.
 
 5 Wells
 =======
@@ -164,6 +272,15 @@ The wells obey the margins below.
    * - from the left edge of ``stscl_bias``
      - 1.46
      - ``stscl_bias`` is always the leftmost slice of an array
+
+The loads of ``stscl_latch`` and of both latches of ``stscl_div2`` are single fingers as in
+``stscl_buf``. The Q_N load's well of ``stscl_latch`` lies 0.64 from the left edge (x 0.64 to
+1.72) and its Q load's well at x 3.29 to 4.37. The load painter also draws a load of drive 2
+(10/0.15) as two fingers of 5 um that share one drain column between their two sources, in one
+well 1.51 wide with the n-tap under the drain, for cells of a higher drive. The wells of
+``stscl_div2`` keep 1.46 from both its left and right edges, since a divider can end a row beside
+kit cells (its abutment check places them there). They span x 1.46 to 2.54, 4.11 to 5.19, 21.94
+to 23.02 and 24.59 to 25.67.
 
 All other PMOS devices of ``stscl_bias`` (the amplifiers' pairs, tails and output devices,
 the VN output mirror and the start-up devices) share one n-well at VDD, tapped to VDD by n-taps
@@ -234,17 +351,28 @@ each cell are listed below.
      - IBIAS and VREF as in ``stscl_bias``, A and A_N on the first buffer's input pieces, Y and
        Y_N on the last buffer's output pieces continued to the right edge, VDD and VSS on the
        rails. VN and VP are internal.
+   * - ``stscl_latch``
+     - D and D_N on their left chain pieces, CLK and CLK_N on metal2 from y 12.56 to the top
+       edge, centred on x 7.59 and 18.17 (0.23 + k x 0.46 for k = 16 and 39), each over a metal1
+       riser from the middle of its gate row, Q and Q_N on their right chain pieces, VN and VP on
+       their tracks, VDD and VSS on the rails
+   * - ``stscl_div2``
+     - CLK and CLK_N on their left chain pieces, Q and Q_N on their right chain pieces, VN and
+       VP on their tracks, VDD and VSS on the rails. M and M_N, the master's outputs, are
+       labelled on their lanes.
 
-The IBIAS and VREF pins end 0.14 (met2.2) above the VP track. Each LEF is written by Magic's
-``lef write`` and then trimmed by ``layout/build.tcl``. A PIN keeps only the shapes that join its
-label on the label's own metal. OBS covers li1, metal1 and metal2 over the whole cell, and metal3,
+The IBIAS and VREF pins, and the CLK and CLK_N pins of ``stscl_latch``, end 0.14 (met2.2) above
+the VP track. Each LEF is written by Magic's ``lef write`` and then trimmed by
+``layout/build.tcl``. A PIN keeps only the shapes that join its label on the label's own metal. OBS covers li1, metal1 and metal2 over the whole cell, and metal3,
 metal4 and metal5 over the extent of the capacitors and their stacks in ``stscl_bias`` and
 ``stscl_dly4``. The LEF holds no date or user name, so a rebuild gives the same file.
 
 8 Cells as built
 ================
 
-The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at commit ``64bc8c8``.
+The sizes below are those of ``build/lef/*.lef`` from the build of section 9: the first three
+at commit ``64bc8c8``, ``stscl_latch`` and ``stscl_div2`` on the working tree over commit
+``9217687``, the build that also gave the first three cells unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -268,16 +396,28 @@ The sizes below are those of ``build/lef/*.lef`` from the build of section 9 at 
      - 146.74 x 13.60
      - 319
      - ``stscl_bias``, four ``stscl_buf`` and the end strip of 0.92
+   * - ``stscl_latch``
+     - 21.62 x 13.60
+     - 47
+     - the pair strip of four gates, from x 0.82 where its Q_N load well keeps 0.64 from the
+       edge, 0.27 of diffusion spacing, the clock strip of eighteen gates to x 21.03, and the
+       keep-out, rounded up to whole sites (area 294.03 um2)
+   * - ``stscl_div2``
+     - 44.16 x 13.60
+     - 96
+     - the two left risers, two latch bodies of twenty-two gates, 0.27 apart, from where the
+       master's Q_N load well keeps 1.46 from the edge, the two right risers and the keep-out
+       (area 600.58 um2)
 
 9 Building and checking
 =======================
 
 The views are built from the project's root with the command below. ``CELLS`` names the cells to
-build (by default all three), and the driver exits with status 1 on any error.
+build (by default all five), and the driver exits with status 1 on any error.
 
 .. code-block:: sh
 
-   CELLS="stscl_buf stscl_bias stscl_dly4" \
+   CELLS="stscl_buf stscl_bias stscl_dly4 stscl_latch stscl_div2" \
    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
    cp build/lef/*.lef lef/
 
@@ -285,4 +425,54 @@ It writes ``build/gds/CELL.gds`` and ``build/lef/CELL.lef``, and the second line
 committed abstracts. The drawn checks are then run by
 ``signoff run signoff/stscl.toml --only drc,lvs,pex,lef,original``. The unit tests in
 ``tests/test_layout.py`` hold the rule table, the size checks and the sizing table against the
-schematics.
+schematics, where the sizes of ``stscl_div2`` are those of ``stscl_latch``, of which it holds
+two instances. ``layout/abut_drc.py`` runs the kit's deck over ``stscl_dly4`` with kit
+cells on its left, right and top edges, and over two copies of ``stscl_div2`` abutted side by
+side (``--copies 2``) with kit cells around the pair.
+
+10 Latch bodies
+===============
+
+``layout/stscl_latch.tcl`` holds one painter of a latch body, ``latch_body``, which draws the
+drive of the sizes it is given: ``stscl_latch`` calls it once and ``stscl_div2`` twice, both at
+drive 1. The same painter draws a body of drive 2 from doubled clock, tail and load sizes. A
+body has two NMOS strips of 4 um fingers, level with a buffer's, 0.27 apart:
+
+- the pair strip, Q_N | D | NS | D_N | Q | Q_N | NH | Q | Q_N (diffusion, gate, diffusion, ...),
+  with one finger of each tracking and hold device;
+- the clock strip, NT | (CLK NS CLK NT) x n | (VN VSS VN NT) x n | (CLK_N NH CLK_N NT) x n, with
+  n = 3 at drive 1 and 6 at drive 2, so 6 or 12 fingers each of XMCA, XMTL and XMCB.
+
+The D and D_N gates are contacted above the pair strip. The Q_N hold gate is contacted on the
+same row and joined in li1 to the last Q_N column; the Q hold gate one li pitch (0.34) higher,
+joined to the Q column. The two Q_N columns are joined by a metal1 run at y 4.74. Metal1 runs at
+y 1.49 and 2.09 join the pair strip's NS and NH columns to those of the clock strip, and one at
+y 4.34 joins the NT columns. The tail gates are contacted on the VN track and the VSS columns
+strapped down to the tap row, as in ``stscl_buf``; the CLK and CLK_N gates are contacted above
+the clock strip on an li1 row each. The Q_N load's drain comes down onto the first column of the
+pair strip, the Q load's onto the Q hold gate's contact.
+
+The pair strip gives Q_N its two end columns and Q one inner column, so Q_N carries about
+1.2 um2 more drain diffusion than Q in each body (3.81 against 2.65 um2 of diffusion on the
+pins of ``stscl_latch``). The wiring capacitance of the pex netlists that sign-off wrote is
+5.58 fF on Q and 6.31 fF on Q_N in ``stscl_latch``. In ``stscl_div2`` the capacitors of
+``build/extracted/stscl_div2.spice`` (``signoff extract``) sum to 12.57 and 13.09 fF on Q and
+Q_N and 8.18 and 8.40 fF on M and M_N, most of it the lanes of section 4.1.
+
+``layout/stscl_div2.tcl`` names the nets of each latch in one table, one line for each latch:
+
+.. code-block:: tcl
+
+   {master  {Q_N Q}  {CLK_N CLK}  {M M_N}}
+   {slave   {M M_N}  {CLK CLK_N}  {Q Q_N}}
+
+with the roles {D D_N} {CLK CLK_N} {Q Q_N}, as on the XMASTER and XSLAVE lines of the
+schematic. The lanes and drops of section 4.1 are drawn from these names alone, so an exchange
+of two names on a line redraws the divider, clean of DRC, as the schematic with the same
+exchange. The two planted faults are such exchanges, each a one-line patch of the schematic
+and of this table: ``tests/faults/latch_clock_swap.patch`` (the master's CLK and CLK_N) and
+``tests/faults/div2_feedback_reversed.patch`` (the master fed Q, not Q_N). Each was applied with
+``patch -p1`` to a copy of the tree, whose layout and extraction were rebuilt; there
+``signoff run signoff/stscl.toml --only lvs`` and ``--only drc`` passed with the fault. In the
+copy of ``div2_feedback_reversed``, with the table's line taken back and the schematic left
+faulted, LVS failed on M and M_N.

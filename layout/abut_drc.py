@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-#  abut_drc.py    kit cells against an array's edges, kit DRC deck
+#  abut_drc.py    kit cells against an array's edges, or a row of copies, kit DRC deck
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -56,8 +56,17 @@ def kit_sizes(lef_path, names):
     return sizes
 
 
-# layout with the array and kit cells around it
-def compose(gds, cell_name, kit_gds, sizes, out_gds):
+# number of copies, a whole number of at least one
+def copies_count(value):
+    text = str(value).strip()
+    if not text.isdigit() or int(text) < 1:
+        raise AbutError(f"copies must be a whole number of at least 1, not '{value}'")
+    return int(text)
+
+
+# layout with copies of the array abutted in a row and kit cells around it
+def compose(gds, cell_name, kit_gds, sizes, out_gds, copies=1):
+    copies = copies_count(copies)
     layout = db.Layout()
     layout.dbu = 0.001
     for path in (gds, kit_gds):
@@ -70,12 +79,13 @@ def compose(gds, cell_name, kit_gds, sizes, out_gds):
     box = array.dbbox()
     if abs(box.bottom) > 1e-3 or abs(box.top - SLICE) > 1e-3 or abs(box.left) > 1e-3:
         raise AbutError(f"{cell_name} spans {box}, not a slice row from the origin, {SLICE} um tall")
-    width = box.right
-    sites = width / SITE
+    sites = box.right / SITE
     if abs(sites - round(sites)) > 1e-6:
-        raise AbutError(f"{cell_name} is {width:.3f} um wide, not a multiple of the {SITE} um site")
+        raise AbutError(f"{cell_name} is {box.right:.3f} um wide, not a multiple of the {SITE} um site")
     top = layout.create_cell("abut_top")
-    top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(0, 0)))
+    for copy in range(copies):
+        top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(db.DVector(copy * box.right, 0))))
+    width = copies * box.right
 
     def place(name, x, y, flipped):
         cell = layout.cell(name)
@@ -144,6 +154,7 @@ def main(argv=None):
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--copies", default="1", help="copies of the cell abutted side by side (default 1)")
     parser.add_argument("--deck", default=DECK)
     parser.add_argument("--kit-gds", default=os.path.join(KIT, "gds", "sky130_fd_sc_hd.gds"))
     parser.add_argument("--kit-lef", default=os.path.join(KIT, "lef", "sky130_fd_sc_hd.lef"))
@@ -153,15 +164,17 @@ def main(argv=None):
     composed = os.path.join(args.out, "abut_top.gds")
     report = os.path.join(args.out, "abut_top.lyrdb")
     try:
+        copies = copies_count(args.copies)
         sizes = kit_sizes(args.kit_lef, {TAP, FILL, INV})
-        width = compose(args.gds, args.cell, args.kit_gds, sizes, composed)
+        width = compose(args.gds, args.cell, args.kit_gds, sizes, composed, copies)
         run_deck(args.deck, composed, report, os.path.join(args.out, "drc.log"))
         counts = count_markers(report)
     except AbutError as error:
         print(f"abut_drc: {error}", file=sys.stderr)
         return 1
     total = sum(counts.values())
-    print(f"abut_drc: {args.cell} ({width:.2f} x {SLICE:.2f} um) with kit cells on the left, "
+    row = args.cell if copies == 1 else f"{copies} x {args.cell} abutted"
+    print(f"abut_drc: {row} ({width:.2f} x {SLICE:.2f} um) with kit cells on the left, "
           f"right and top edges: {total} DRC markers")
     for category, count in sorted(counts.items()):
         print(f"  {category}: {count}")

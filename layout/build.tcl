@@ -4,7 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach part {rules paint sizes frame stscl_buf stscl_bias stscl_dly4} {
+foreach part {rules paint sizes frame stscl_buf stscl_bias stscl_dly4 stscl_latch stscl_div2} {
     source [file join $here $part.tcl]
 }
 
@@ -175,12 +175,13 @@ namespace eval slice {
 }
 
 if {[catch {
-    set cells {stscl_buf stscl_bias stscl_dly4}
+    set generators {stscl_buf stscl_bias stscl_dly4 stscl_latch stscl_div2}
+    set cells $generators
     if {[info exists env(CELLS)] && [string trim $env(CELLS)] ne ""} {
         set cells [string trim $env(CELLS)]
     }
     foreach cell $cells {
-        if {$cell ni {stscl_buf stscl_bias stscl_dly4}} {
+        if {$cell ni $generators} {
             error "no generator for $cell"
         }
     }

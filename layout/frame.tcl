@@ -194,18 +194,22 @@ namespace eval slice {
 
     # A load pfet in its own n-well, as high as the outer well margin allows,
     # its gate contact on the VP track and its source strapped up to the VDD
-    # rail. The drain faces side (left or right) and has the well's n-tap
-    # under it. Returns the drain column's x and the bottom of its li.
+    # rail. One finger has its drain on side (left or right), two fingers
+    # share a drain in the centre between their sources, with one gate
+    # contact over the drain on a poly bar that joins both gates. The well's
+    # n-tap lies under the drain. Returns the drain column's x and the bottom
+    # of its li.
     proc load_pfet {size x0 side} {
         set type   [dict get $size type]
         set w      [dict get $size finger]
         set l      [dict get $size l]
+        set nf     [dict get $size nf]
         set height [frame height]
         set half   [expr {[rule_nm licon.1] / 2}]
         set ligap  [rule_nm li.3]
         set enclose [rule_nm difftap.8]
-        if {[dict get $size nf] != 1} {
-            error "a load is drawn as one finger"
+        if {!($nf == 1 && $side in {left right}) && !($nf == 2 && $side eq "centre")} {
+            error "a load is one finger with its drain left or right, or two that share a drain in the centre, not $nf on side '$side'"
         }
 
         set well_top [expr {$height - [frame well_outer]}]
@@ -224,12 +228,19 @@ namespace eval slice {
         set pc_li [expr {$pc_y - $half - [rule_nm li.5]}]
         set drain_top [expr {$pc_li - $ligap - [rule_nm li.5]}]
         set span [list [expr {$y0 + [rule_nm licon.5c]}] $drain_top]
-        if {$side eq "left"} {
-            set device [fet_strip $type $x0 $y0 $w $l {D VP VDD} [list 0 $span]]
-            lassign {0 2 1} drain source sign
-        } else {
-            set device [fet_strip $type $x0 $y0 $w $l {VDD VP D} [list 2 $span]]
-            lassign {2 0 -1} drain source sign
+        switch -- $side {
+            left {
+                set device [fet_strip $type $x0 $y0 $w $l {D VP VDD} [list 0 $span]]
+                lassign {0 2 1} drain source sign
+            }
+            right {
+                set device [fet_strip $type $x0 $y0 $w $l {VDD VP D} [list 2 $span]]
+                lassign {2 0 -1} drain source sign
+            }
+            centre {
+                set device [fet_strip $type $x0 $y0 $w $l {VDD VP D VP VDD} [list 2 $span]]
+                lassign {2 0 0} drain source sign
+            }
         }
         set dx [dict get $device column $drain]
         set sx [dict get $device column $source]
@@ -239,15 +250,30 @@ namespace eval slice {
         set tap_half [expr {$half + [rule_nm licon.5a]}]
         tap ntap [expr {$dx - $tap_half}] $tap_y0 [expr {$dx + $tap_half}] $tap_top
 
-        # gate contact on VP, clear of the source strap
-        set pcx [expr {$sx - $sign * (2 * $half + $ligap)}]
-        gate_contact $type [dict get $device gate 1] $l $top top $pcx
+        # gate contact on VP, clear of the source straps
+        if {$nf == 1} {
+            set pcx [expr {$sx - $sign * (2 * $half + $ligap)}]
+            gate_contact $type [dict get $device gate 1] $l $top top $pcx
+            set sources [list $source]
+        } else {
+            set pcx $dx
+            set pcy [gate_contact $type [dict get $device gate 1] $l $top top $pcx]
+            set along [expr {$half + [rule_nm licon.8a]}]
+            set g1 [dict get $device gate 1]
+            set g3 [dict get $device gate 3]
+            rect poly [expr {$g3 - $l / 2}] $top [expr {$g3 + $l / 2}] [expr {$pcy + $along}]
+            rect poly [expr {$g1 - $l / 2}] [expr {$pcy - $along}] [expr {$g3 + $l / 2}] [expr {$pcy + $along}]
+            set sources {0 4}
+        }
         vias $pcx $pc_y li m2 h
 
-        # source up to VDD
+        # sources up to VDD
         set rail_y [frame vdd_contact]
-        vwire li [lindex [dict get $device strap $source] 1] [expr {$rail_y + $half}] $sx [rule_nm li.1]
-        vias $sx $rail_y li m1 h
+        foreach source $sources {
+            set sx [dict get $device column $source]
+            vwire li [lindex [dict get $device strap $source] 1] [expr {$rail_y + $half}] $sx [rule_nm li.1]
+            vias $sx $rail_y li m1 h
+        }
 
         # drain strap down to the tap and beyond
         set bottom [expr {$tap_y0 + [rule_nm licon.7] - [rule_nm li.5]}]
@@ -276,10 +302,12 @@ namespace eval slice {
 
     # Check the shapes painted in a slice of the given width: devices and
     # inner wiring stay off the side strips, n-wells stay clear of the edges.
-    # left_margin is the least distance of a well from the left edge.
-    proc frame_check {width {left_margin ""}} {
+    # left_margin and right_margin are the least distances of a well from
+    # the left and right edges.
+    proc frame_check {width {left_margin ""} {right_margin ""}} {
         variable shapes
         if {$left_margin eq ""} { set left_margin [frame well_side] }
+        if {$right_margin eq ""} { set right_margin [frame well_side] }
         set keepout [frame keepout]
         set height [frame height]
         set inner {ndiff pdiff psd nsd nfet nfetlvt pfet poly pc ndc pdc psc nsc li mcon m1 via1}
@@ -294,7 +322,7 @@ namespace eval slice {
                 }
             }
             if {$layer eq "nwell"} {
-                if {$x1 < $left_margin || $x2 > $width - [frame well_side]} {
+                if {$x1 < $left_margin || $x2 > $width - $right_margin} {
                     error "n-well $x1 $y1 $x2 $y2 is too near a side"
                 }
                 if {$y1 < [frame well_outer] || $y2 > $height - [frame well_outer]} {

@@ -7,7 +7,10 @@ namespace eval slice {
     # W and L in um, W over all nf fingers; a MIM piece's model, W and L. In
     # stscl_bias, pair, stack, tail and load are the replicas' MNP and MPP,
     # MNS and MPS, MNT and MPT, MPL; the upper pieces are cap_mim_m3_2 over
-    # the cap_mim_m3_1 pieces of the same capacitor.
+    # the cap_mim_m3_1 pieces of the same capacitor. In stscl_latch, and in
+    # each latch of stscl_div2 (two instances of stscl_latch), pair, hold,
+    # clock, tail and load are XMDA and XMDB, XMHA and XMHB, XMCA and XMCB,
+    # XMTL, XMLA and XMLB.
     variable sizes [dict create \
         stscl_buf [dict create \
             pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
@@ -44,7 +47,17 @@ namespace eval slice {
             cap_cm_upper  {model cap_mim_m3_2  w 7.965   l 12.3} \
             cap_cp        {model cap_mim_m3_1  w 2.035   l 12.3} \
         ] \
+        stscl_latch [dict create \
+            pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            hold    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            clock   {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
+            tail    {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
+            load    {type pfet_01v8      w 5   l 0.15  nf 1} \
+        ] \
     ]
+
+    # stscl_div2 holds two stscl_latch
+    dict set sizes stscl_div2 [dict get $sizes stscl_latch]
 
     # One entry, checked. A transistor gets its size in nm and its finger
     # width; a capacitor its model, W and L in nm.
@@ -90,5 +103,41 @@ namespace eval slice {
         }
         return [dict create type $type finger $finger l $l \
             stack_sides [expr {[dict get $stack nf] / 2}] tail_sides [expr {[dict get $tail nf] / 2}]]
+    }
+
+    # One finger size for the two strips of a latch: the pair strip holds one
+    # finger of each pair and hold device, the clock strip the clock and tail
+    # fingers in groups of two, which share a column between them. A load is
+    # one finger, or two that share a drain.
+    proc latch_size {cell} {
+        set first [size $cell pair]
+        set parts [dict create]
+        foreach role {hold clock tail} {
+            set part [size $cell $role]
+            foreach key {type finger l} {
+                if {[dict get $part $key] ne [dict get $first $key]} {
+                    error "the strips of $cell need one finger size for pair, hold, clock and tail"
+                }
+            }
+            dict set parts $role $part
+        }
+        foreach role {pair hold} part [list $first [dict get $parts hold]] {
+            if {[dict get $part nf] != 1} {
+                error "the pair strip of $cell holds one finger of each $role device, not [dict get $part nf]"
+            }
+        }
+        foreach role {clock tail} {
+            set nf [dict get $parts $role nf]
+            if {$nf % 2} {
+                error "the clock strip of $cell holds $role fingers in groups of two, not $nf in all"
+            }
+        }
+        set load [size $cell load]
+        if {[dict get $load nf] ni {1 2}} {
+            error "a load of $cell is one finger or two that share a drain, not [dict get $load nf]"
+        }
+        return [dict create type [dict get $first type] finger [dict get $first finger] l [dict get $first l] \
+            clock_groups [expr {[dict get $parts clock nf] / 2}] tail_groups [expr {[dict get $parts tail nf] / 2}] \
+            load $load]
     }
 }

@@ -89,3 +89,55 @@ def test_missing_deck_fails(tmp_path, capsys):
                           "--deck", str(tmp_path / "nodeck.drc")])
     assert code == 1
     assert "no DRC deck" in capsys.readouterr().err
+
+
+# copies of the cell abutted side by side
+@pytest.mark.parametrize("copies", ["0", "two", "-1", "1.5", ""])
+def test_no_or_garbled_copies_fail(tmp_path, capsys, copies):
+    gds = bare_row(tmp_path / "row.gds")
+    code = abut_drc.main(["--gds", gds, "--cell", "stscl_dly4", "--out", str(tmp_path / "out"),
+                          "--copies", copies])
+    assert code == 1
+    assert f"copies must be a whole number of at least 1, not '{copies}'" in capsys.readouterr().err
+
+
+def test_compose_refuses_no_copies(tmp_path):
+    with pytest.raises(abut_drc.AbutError, match="at least 1, not '0'"):
+        abut_drc.compose(bare_row(tmp_path / "row.gds"), "stscl_dly4", "unused.gds", {},
+                         str(tmp_path / "out.gds"), copies=0)
+
+
+def kit_paths():
+    gds = os.path.join(abut_drc.KIT, "gds", "sky130_fd_sc_hd.gds")
+    lef = os.path.join(abut_drc.KIT, "lef", "sky130_fd_sc_hd.lef")
+    return gds, abut_drc.kit_sizes(lef, {abut_drc.TAP, abut_drc.FILL, abut_drc.INV})
+
+
+def test_two_copies_give_twice_the_width(tmp_path):
+    kit_gds, sizes = kit_paths()
+    gds = bare_row(tmp_path / "row.gds")
+    out = str(tmp_path / "two.gds")
+    assert abut_drc.compose(gds, "stscl_dly4", kit_gds, sizes, out, copies=2) == pytest.approx(2 * WIDTH)
+    layout = db.Layout()
+    layout.read(out)
+    top = layout.cell("abut_top")
+    placed = sorted(inst.dcplx_trans.disp.x for inst in top.each_inst() if inst.cell.name == "stscl_dly4")
+    assert placed == pytest.approx([0.0, WIDTH])
+    # the right rows of kit cells start at the second copy's right edge
+    right = min(inst.dcplx_trans.disp.x for inst in top.each_inst()
+                if inst.cell.name != "stscl_dly4" and inst.dcplx_trans.disp.x > 0 and inst.dcplx_trans.disp.y < 13.6)
+    assert right == pytest.approx(2 * WIDTH)
+
+
+def test_one_copy_is_the_default(tmp_path):
+    kit_gds, sizes = kit_paths()
+    width = abut_drc.compose(bare_row(tmp_path / "row.gds"), "stscl_dly4", kit_gds, sizes, str(tmp_path / "one.gds"))
+    assert width == pytest.approx(WIDTH)
+
+
+# two rows whose wells keep the margin from the outer edges are clean
+def test_two_copies_at_keepout_are_clean(tmp_path, capsys):
+    gds = bare_row(tmp_path / "at.gds", well_left=1.46)
+    code = abut_drc.main(["--gds", gds, "--cell", "stscl_dly4", "--out", str(tmp_path / "out"), "--copies", "2"])
+    assert code == 0
+    assert f"2 x stscl_dly4 abutted ({2 * WIDTH:.2f} x 13.60 um)" in capsys.readouterr().out

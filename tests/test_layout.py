@@ -19,6 +19,8 @@ def tcl(script):
         f"source {{{LAYOUT / 'sizes.tcl'}}}",
         f"source {{{LAYOUT / 'frame.tcl'}}}",
         f"source {{{LAYOUT / 'stscl_bias.tcl'}}}",
+        f"source {{{LAYOUT / 'stscl_latch.tcl'}}}",
+        f"source {{{LAYOUT / 'stscl_div2.tcl'}}}",
         script,
     ])
     done = subprocess.run(["tclsh"], input=text, capture_output=True, text=True)
@@ -287,14 +289,27 @@ ROLES = {
                    "start_sink": ["XSUK"],
                    "cap_cn": ["XCN1", "XCN2"], "cap_cn_upper": ["XCN3", "XCN4"], "cap_ct": ["XCT1"],
                    "cap_ct_upper": ["XCT2"], "cap_cm": ["XCM1"], "cap_cm_upper": ["XCM2"], "cap_cp": ["XCP"]},
+    "stscl_latch": {"pair": ["XMDA", "XMDB"], "hold": ["XMHA", "XMHB"], "clock": ["XMCA", "XMCB"],
+                    "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
+    "stscl_div2": {"pair": ["XMDA", "XMDB"], "hold": ["XMHA", "XMHB"], "clock": ["XMCA", "XMCB"],
+                   "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
 }
 
+# the cell whose devices a cell's sizes describe, where it is not the cell's own
+SUBCIRCUITS = {"stscl_div2": "stscl_latch"}
 
+
+# devices of the cell's subcircuit (or of the cell named in SUBCIRCUITS)
 def schematic_sizes(cell):
-    found = {}
-    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
+    wanted = SUBCIRCUITS.get(cell, cell)
+    found, inside = {}, None
+    for line in (ROOT / "cells" / f"{wanted}.cdl").read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith("X"):
+        if words and words[0].upper() == ".SUBCKT":
+            inside = words[1]
+        elif words and words[0].upper() == ".ENDS":
+            inside = None
+        elif words and words[0].startswith("X") and inside == wanted:
             model = next(word for word in words if word.startswith("sky130_fd_pr__"))
             values = dict(re.findall(r"(\w+)=([\d.]+)", line))
             found[words[0]] = (model.removeprefix("sky130_fd_pr__"), float(values["W"]), float(values["L"]))
@@ -379,3 +394,249 @@ def test_strip_where_finds_columns_and_gates():
     assert accepted(f"slice::strip_where {{{items}}} NT 0").split() == ["4", "8"]
     assert accepted(f"slice::strip_where {{{items}}} VN 1").split() == ["5", "7"]
     assert accepted(f"slice::strip_where {{{items}}} VN 0") == ""
+
+
+# ---- latch strips and loads -------------------------------------------------
+
+# one finger size for both strips of a latch, and the clock groups of each drive
+@pytest.mark.parametrize("cell, groups, load_nf", [("stscl_latch", "3", "1"), ("stscl_div2", "3", "1")])
+def test_latch_size_of_each_drive(cell, groups, load_nf):
+    size = accepted(f"slice::latch_size {cell}").split()
+    plan = dict(zip(size[:10:2], size[1:10:2]))
+    assert plan == {"type": "nfet_01v8_lvt", "finger": "4000", "l": "600",
+                    "clock_groups": groups, "tail_groups": groups}
+    assert accepted(f"dict get [slice::latch_size {cell}] load nf") == load_nf
+
+
+@pytest.mark.parametrize("change", ["hold l 0.65", "clock w 24.06", "tail type nfet_01v8", "pair w 4.005"])
+def test_latch_size_refuses_unequal_fingers(change):
+    role, key, value = change.split()
+    message = refused(f"dict set slice::sizes stscl_latch {role} {key} {value}; slice::latch_size stscl_latch")
+    assert message == "the strips of stscl_latch need one finger size for pair, hold, clock and tail"
+
+
+# an odd clock or tail count is one finger past a whole group
+@pytest.mark.parametrize("role", ["clock", "tail"])
+def test_latch_size_refuses_an_odd_group(role):
+    message = refused(f"dict set slice::sizes stscl_latch {role} w 28; dict set slice::sizes stscl_latch {role} nf 7; "
+                      "slice::latch_size stscl_latch")
+    assert message == f"the clock strip of stscl_latch holds {role} fingers in groups of two, not 7 in all"
+
+
+def test_latch_size_refuses_a_second_hold_finger():
+    message = refused("dict set slice::sizes stscl_latch hold w 8; dict set slice::sizes stscl_latch hold nf 2; "
+                      "slice::latch_size stscl_latch")
+    assert message == "the pair strip of stscl_latch holds one finger of each hold device, not 2"
+
+
+def test_latch_size_takes_two_load_fingers_not_three():
+    accepted("dict set slice::sizes stscl_latch load w 10; dict set slice::sizes stscl_latch load nf 2; "
+             "slice::latch_size stscl_latch")
+    message = refused("dict set slice::sizes stscl_latch load w 15; dict set slice::sizes stscl_latch load nf 3; "
+                      "slice::latch_size stscl_latch")
+    assert message == "a load of stscl_latch is one finger or two that share a drain, not 3"
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("{type nfet_01v8_lvt w four l 0.6 nf 6}", "nfet_01v8_lvt W must be a number, not 'four'"),
+    ("{w 24 l 0.6 nf 6}", "the clock entry of stscl_latch names no transistor type or MIM model"),
+])
+def test_latch_size_refuses_a_garbled_entry(entry, message):
+    assert refused(f"dict set slice::sizes stscl_latch clock {entry}; slice::latch_size stscl_latch") == message
+
+
+def test_latch_size_refuses_a_missing_entry():
+    message = refused("dict unset slice::sizes stscl_latch clock; slice::latch_size stscl_latch")
+    assert message == "no size of clock in stscl_latch"
+
+
+def test_clock_strip_holds_each_group():
+    items = accepted("slice::latch_clock_items 1 1").split()
+    assert items == "NT CLK NS CLK NT VN VSS VN NT CLK_N NH CLK_N NT".split()
+    items = accepted("slice::latch_clock_items 6 6").split()
+    assert len(items) == 1 + 3 * 6 * 4
+    gates = items[1::2]
+    assert gates.count("CLK") == gates.count("CLK_N") == gates.count("VN") == 12
+
+
+@pytest.mark.parametrize("groups", ["0 3", "3 0", "three 3", "3 1.5"])
+def test_clock_strip_refuses_no_or_garbled_groups(groups):
+    assert "whole number of at least one group" in refused(f"slice::latch_clock_items {groups}")
+
+
+# the strips hold every finger of each drive's sizes
+@pytest.mark.parametrize("cell, nmos, pmos", [("stscl_latch", 22, 2), ("stscl_div2", 22, 2)])
+def test_latch_body_paints_every_finger(cell, nmos, pmos):
+    shapes = painted(f"slice::latch_body {cell} [slice::latch_x0 {cell} 640 500]")
+    assert sum(1 for shape in shapes if shape[0] == "nfetlvt") == nmos
+    assert sum(1 for shape in shapes if shape[0] == "pfet") == pmos
+    wells = sorted(shape for shape in shapes if shape[0] == "nwell")
+    assert len(wells) == 2
+    assert wells[1][1] - wells[0][3] >= 1270
+
+
+# a clock count one finger short of whole groups stops the body before it paints
+def test_latch_body_refuses_a_clock_finger_short():
+    message = refused("dict set slice::sizes stscl_div2 clock w 44; dict set slice::sizes stscl_div2 clock nf 11; "
+                      "slice::latch_body stscl_div2 2070")
+    assert "groups of two" in message
+
+
+# both load wells keep the margin asked for from the left edge, and no more
+@pytest.mark.parametrize("cell, margin", [("stscl_latch", 640), ("stscl_div2", 1460)])
+def test_latch_x0_keeps_the_well_margin(cell, margin):
+    x0 = int(accepted(f"slice::latch_x0 {cell} {margin} 500"))
+    shapes = painted(f"slice::latch_body {cell} {x0}")
+    assert min(shape[1] for shape in shapes if shape[0] == "nwell") == margin
+    shapes = painted(f"slice::latch_body {cell} {x0 - 5}")
+    assert min(shape[1] for shape in shapes if shape[0] == "nwell") == margin - 5
+
+
+# a load of two 5 um fingers, as a cell of drive 2 would draw it
+TWO_FINGERS = "[dict merge {type pfet_01v8} [slice::check_fet pfet_01v8 10 0.15 2]]"
+
+
+def test_two_finger_load_shares_a_drain_and_a_well():
+    size = TWO_FINGERS
+    shapes = painted(f"slice::load_pfet {size} 5000 centre")
+    gates = [shape for shape in shapes if shape[0] == "pfet"]
+    assert [(x2 - x1, y2 - y1) for _, x1, y1, x2, y2 in gates] == [(150, 5000), (150, 5000)]
+    assert sum(1 for shape in shapes if shape[0] == "nwell") == 1
+    assert sum(1 for shape in shapes if shape[0] == "nsd") == 1
+    # one gate contact, on the VP track over the drain
+    contacts = [shape for shape in shapes if shape[0] == "pc"]
+    assert len(contacts) == 1 and (contacts[0][2] + contacts[0][4]) // 2 == 12280
+    drain = accepted(CAPTURE + f"dict get [slice::load_pfet {size} 5000 centre] x")
+    assert (contacts[0][1] + contacts[0][3]) // 2 == int(drain) == 5575
+
+
+@pytest.mark.parametrize("call", [f"{TWO_FINGERS} 5000 left",
+                                  "[slice::size stscl_latch load] 5000 centre",
+                                  f"[dict replace {TWO_FINGERS} nf 3] 5000 centre",
+                                  "[slice::size stscl_latch load] 5000 middle"])
+def test_load_refuses_a_side_that_does_not_fit_its_fingers(call):
+    assert refused(f"slice::load_pfet {call}").startswith("a load is one finger with its drain left or right")
+
+
+def test_load_reach_of_each_side():
+    assert accepted("slice::load_reach [slice::size stscl_latch load] left") == "325 755"
+    assert accepted("slice::load_reach [slice::size stscl_latch load] right") == "755 325"
+    assert accepted(f"slice::load_reach {TWO_FINGERS} centre") == "755 755"
+    assert "no load side" in refused(f"slice::load_reach {TWO_FINGERS} up")
+
+
+def test_join_columns_needs_two():
+    assert len(painted("slice::join_columns {1000 3000} 1490")) == 5
+    assert "two columns or more, not 1" in refused("slice::join_columns {1000} 1490")
+
+
+def test_top_pin_sits_on_a_site_centre_line():
+    assert accepted(CAPTURE + "slice::top_pin 7590") == "12560"
+    assert "off the centre lines" in refused(CAPTURE + "slice::top_pin 7595")
+    assert accepted("slice::centre_line {5485 9885}") == "7590"
+    assert "no site centre line" in refused("slice::centre_line {5485 5500}")
+
+
+# ---- divider nets and lanes ---------------------------------------------------
+
+def test_lane_heights_up_to_the_vp_track():
+    assert accepted("slice::lane_y 0") == "6600"
+    assert accepted("slice::lane_y 5") == "9400"
+    assert accepted("slice::lane_y 9") == "11640"
+    assert "within met2.2 of the VP track" in refused("slice::lane_y 10")
+
+
+@pytest.mark.parametrize("index", ["-1", "two", "1.5", ""])
+def test_lane_refuses_a_garbled_index(index):
+    assert "whole number" in refused(f"slice::lane_y {{{index}}}")
+
+
+def div2_nets(latches=None, lanes=None, ports=None):
+    latches = latches or "$slice::div2_latches"
+    lanes = lanes or "$slice::div2_lanes"
+    ports = ports or "$slice::div2_ports"
+    return f"slice::div2_nets {latches} {lanes} {ports}"
+
+
+def test_div2_nets_follow_the_schematic():
+    rows = accepted(div2_nets()).strip("{}").split("} {")
+    assert "master D Q_N" in rows and "master D_N Q" in rows
+    assert "master CLK CLK_N" in rows and "master CLK_N CLK" in rows
+    assert "master Q M" in rows and "slave D M" in rows and "slave Q_N Q_N" in rows
+    assert len(rows) == 12
+
+
+# the two planted faults: each an exchange of two names in the master's entry
+@pytest.mark.parametrize("master", ["{master {Q_N Q} {CLK CLK_N} {M M_N}}", "{master {Q Q_N} {CLK_N CLK} {M M_N}}"])
+def test_div2_nets_take_each_fault(master):
+    table = f"{{{master} {{slave {{M M_N}} {{CLK CLK_N}} {{Q Q_N}}}}}}"
+    assert len(accepted(div2_nets(latches=table)).split("} {")) == 12
+
+
+@pytest.mark.parametrize("table, message", [
+    ("{{master {Q_N Q} {CLK_N CLK}}}", "a latch entry is"),
+    ("{{master {Q_N Q} {CLK_N CLK} {M M_N}} {master {M M_N} {CLK CLK_N} {Q Q_N}}}", "two latches are named master"),
+    ("{{master {Q_N Q} {CLK CLK} {M M_N}} {slave {M M_N} {CLK CLK_N} {Q Q_N}}}", "two different nets"),
+    ("{{master {Q_N Q} {CLK_N CLK} {M M_X}} {slave {M M_N} {CLK CLK_N} {Q Q_N}}}", "net M_X of latch master has no lane"),
+    ("{{master {Q_N Q} {CLK_N CLK} {M M_N}} {slave {M M_N} {CLK CLK_N} {Q}}}", "two different nets"),
+    ("{}", "the divider has no latches"),
+])
+def test_div2_nets_refuse_a_garbled_table(table, message):
+    assert message in refused(div2_nets(latches=table))
+
+
+def test_div2_nets_refuse_a_lane_that_joins_one_point():
+    assert "net X joins fewer than two points" in refused(div2_nets(lanes="{CLK CLK_N Q Q_N M M_N X}"))
+    assert "a net has two lanes" in refused(div2_nets(lanes="{CLK CLK_N Q Q_N M M_N M}"))
+
+
+@pytest.mark.parametrize("port", ["{CLK chain_mid left}", "{CLK chain_hi top}", "{CLK chain_hi}", "{X chain_hi left}"])
+def test_div2_nets_refuse_a_garbled_port(port):
+    ports = f"{{{port} {{CLK_N chain_lo left}} {{Q chain_hi right}} {{Q_N chain_lo right}}}}"
+    assert "a port is {net chain_hi|chain_lo left|right}" in refused(div2_nets(ports=ports))
+
+
+def test_lane_net_refuses_a_point_of_no_kind():
+    assert "no drop from a point of kind 'm3'" in refused("slice::lane_net 6600 {{1000 5435 m3}}")
+
+
+# ---- whole slices, with Magic's own commands stubbed --------------------------
+
+STUBS = "foreach name {load box paint label port property} { proc ::$name args {} }; "
+
+
+def slice_run(cell, before=""):
+    result = accepted(STUBS + before + f"set width [slice::{cell}]; "
+                      "list $width [llength $slice::shapes] [dict keys [dict get $slice::made " + cell + " ports]]")
+    width, count, ports = result.split(" ", 2)
+    return int(width), int(count), ports.strip("{}").split()
+
+
+@pytest.mark.parametrize("cell, width, ports", [
+    ("stscl_latch", 21620, "D D_N CLK CLK_N Q Q_N VN VP VDD VSS"),
+    ("stscl_div2", 44160, "CLK CLK_N Q Q_N VN VP VDD VSS"),
+])
+def test_slice_width_and_ports(cell, width, ports):
+    drawn, count, names = slice_run(cell)
+    assert drawn == width and drawn % 460 == 0
+    assert names == ports.split()
+
+
+# each fault redraws only the wiring: the same shapes but for metal1 drops,
+# metal2 lanes and the via1 cuts where drops meet lanes, and the frame check
+# still passes
+@pytest.mark.parametrize("master", ["{master {Q_N Q} {CLK CLK_N} {M M_N}}", "{master {Q Q_N} {CLK_N CLK} {M M_N}}"])
+def test_div2_fault_changes_only_drops_and_lanes(master):
+    def shapes(before=""):
+        rows = accepted(STUBS + before + "slice::stscl_div2; set slice::shapes").strip("{}").split("} {")
+        return sorted(rows)
+    table = f"set slice::div2_latches {{{master} {{slave {{M M_N}} {{CLK CLK_N}} {{Q Q_N}}}}}}; "
+    plain, fault = shapes(), shapes(table)
+    assert plain != fault
+    changed = set(plain) ^ set(fault)
+    assert {row.split()[0] for row in changed} <= {"m1", "m2", "via1"}
+
+
+def test_div2_refuses_a_lane_past_the_vp_track():
+    message = refused(STUBS + "set slice::lane_low 9600; slice::stscl_div2")
+    assert "within met2.2 of the VP track" in message

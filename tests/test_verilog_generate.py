@@ -102,3 +102,126 @@ def test_functions_in_verilog(function, expected):
 def test_a_function_on_an_unknown_pin_fails():
     with pytest.raises(generate.GenerateError, match="not an input"):
         generate.verilog_expression("A & D", ["A", "B"])
+
+
+# ---------------------------------------------------------------------------
+#  Latch and flip-flop
+# ---------------------------------------------------------------------------
+
+SEQUENTIAL = """library(lib_{corner}) {{
+  lu_table_template(delay_template) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1("1, 2");
+    index_2("1, 2");
+  }}
+  cell(stscl_latch) {{
+    area : 294.0;
+    latch(IQ, IQN) {{
+      enable : "CLK";
+      data_in : "D";
+    }}
+    pin(D) {{
+      direction : input;
+      capacitance : 9;
+      timing() {{
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint(scalar) {{ values("{setup_rise}"); }}
+        fall_constraint(scalar) {{ values("{setup_fall}"); }}
+      }}
+      timing() {{
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint(scalar) {{ values("{hold_rise}"); }}
+        fall_constraint(scalar) {{ values("{hold_fall}"); }}
+      }}
+    }}
+    pin(CLK) {{
+      direction : input;
+      capacitance : 50;
+    }}
+    pin(Q) {{
+      direction : output;
+      function : "IQ";
+      timing() {{
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise(delay_template) {{ values("1, 2", "3, {delay}"); }}
+        cell_fall(delay_template) {{ values("1, 2", "3, {delay}"); }}
+      }}
+    }}
+    pin(Q_N) {{
+      direction : output;
+      function : "IQN";
+    }}
+  }}
+}}
+"""
+
+LATCH_CONFIG = """
+[[cell]]
+name  = "stscl_latch"
+ports = "D CLK Q Q_N"
+"""
+
+
+def latch_files(tmp_path, typical, slow, config=LATCH_CONFIG, text=SEQUENTIAL):
+    (tmp_path / "stscl.toml").write_text(config)
+    paths = []
+    for corner, values in (("tt", typical), ("ss", slow)):
+        path = tmp_path / f"{corner}.lib"
+        path.write_text(text.format(corner=corner, **values))
+        paths.append(str(path))
+    out = tmp_path / "out"
+    out.mkdir()
+    generate.generate(str(tmp_path / "stscl.toml"), *paths, str(out))
+    return (out / "stscl_latch.v").read_text()
+
+
+VALUES = {"setup_rise": 1500, "setup_fall": 1800, "hold_rise": -900, "hold_fall": -1100, "delay": 7000}
+
+
+def test_latch_model_and_edge_path(tmp_path):
+    text = latch_files(tmp_path, VALUES, VALUES)
+    assert "always @(*) if (CLK) IQ = D;" in text
+    assert "assign Q_N = ~IQ;" in text
+    assert "(posedge CLK => (Q : D)) = (7000.00:7000.00:7000.00, 7000.00:7000.00:7000.00);" in text
+
+
+# the larger of the rise and fall values, whichever edge carries it
+@pytest.mark.parametrize("rise, fall", [(1500, 1800), (1800, 1500)])
+def test_setup_takes_the_larger_edge_in_either_order(tmp_path, rise, fall):
+    values = dict(VALUES, setup_rise=rise, setup_fall=fall, hold_rise=-fall, hold_fall=-rise)
+    text = latch_files(tmp_path, values, values)
+    assert "$setuphold(negedge CLK, D, 1800.00:1800.00:1800.00, -1500.00:-1500.00:-1500.00);" in text
+
+
+def test_flip_flop_without_a_start_key_fails(tmp_path):
+    text = SEQUENTIAL.replace('latch(IQ, IQN) {{\n      enable : "CLK";\n      data_in : "D";',
+                              'ff(IQ, IQN) {{\n      clocked_on : "CLK";\n      next_state : "Q_N";')
+    with pytest.raises(generate.GenerateError, match="start key"):
+        latch_files(tmp_path, VALUES, VALUES, text=text)
+
+
+def test_flip_flop_with_a_start_key_toggles(tmp_path):
+    text = SEQUENTIAL.replace('latch(IQ, IQN) {{\n      enable : "CLK";\n      data_in : "D";',
+                              'ff(IQ, IQN) {{\n      clocked_on : "CLK";\n      next_state : "Q_N";')
+    config = LATCH_CONFIG + 'start = {Q = "vdd - 0.2"}\n'
+    model = latch_files(tmp_path, VALUES, VALUES, config=config, text=text)
+    assert "initial IQ = START;" in model
+    assert "always @(posedge CLK) IQ <= ~IQ;" in model
+    assert "(posedge CLK => (Q : Q_N))" in model
+
+
+def test_a_hold_without_its_setup_fails(tmp_path):
+    start = SEQUENTIAL.index("      timing() {{\n        related_pin : \"CLK\";\n        timing_type : setup_falling;")
+    end = SEQUENTIAL.index("      timing() {{\n        related_pin : \"CLK\";\n        timing_type : hold_falling;")
+    with pytest.raises(generate.GenerateError, match="hold check alone"):
+        latch_files(tmp_path, VALUES, VALUES, text=SEQUENTIAL[:start] + SEQUENTIAL[end:])
+
+
+def test_a_latch_on_an_unknown_clock_fails(tmp_path):
+    text = SEQUENTIAL.replace('enable : "CLK";', 'enable : "G";')
+    with pytest.raises(generate.GenerateError, match="not an input"):
+        latch_files(tmp_path, VALUES, VALUES, text=text)

@@ -1,0 +1,231 @@
+# ---------------------------------------------------------------------------
+#  test_sequential.py    plans, searches and tables of the latch and divider
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "char"))
+sys.path.insert(0, os.path.join(ROOT, "analysis"))
+import characterise  # noqa: E402
+import sequential  # noqa: E402
+
+LEVELS = (0.1, 0.3)
+SLEW   = 1e-6
+LOAD   = 10e-15
+
+
+# value of a piecewise-linear waveform at time t
+def at(points, t):
+    times, values = zip(*points)
+    return float(np.interp(t, times, values))
+
+
+# ---------------------------------------------------------------------------
+#  Waveforms and plans
+# ---------------------------------------------------------------------------
+
+def test_edges_are_centred_on_their_times():
+    ramp = sequential.ramp_of(SLEW)
+    points = sequential.pwl(0.1, {5e-6: 0.3}, ramp)
+    assert at(points, 5e-6) == pytest.approx(0.2)
+    assert at(points, 5e-6 - ramp / 2) == pytest.approx(0.1)
+    assert at(points, 5e-6 + ramp / 2) == pytest.approx(0.3)
+
+
+def test_twenty_to_eighty_percent_is_the_slew():
+    ramp = sequential.ramp_of(SLEW)
+    assert 0.6 * ramp == pytest.approx(SLEW)
+
+
+def test_overlapping_edges_fail():
+    with pytest.raises(sequential.SequentialError, match="overlaps"):
+        sequential.pwl(0.1, {5e-6: 0.3, 5.5e-6: 0.1}, 1e-6)
+
+
+# every cut of a plan falls where its related pin is steady
+@pytest.mark.parametrize("plan, role", [(sequential.data_plan, "data"),
+                                        (sequential.latch_clock_plan, "clock"),
+                                        (sequential.divider_plan, "clock")])
+def test_cuts_fall_between_edges(plan, role):
+    pairs, cuts, stop = plan(LEVELS, SLEW, LOAD)
+    for cut in cuts:
+        assert 0 < cut < stop
+        for points in pairs.values():
+            before, after = at(points, cut - 1e-9), at(points, cut + 1e-9)
+            assert before == pytest.approx(after)
+            assert before in (pytest.approx(0.1), pytest.approx(0.3))
+
+
+def test_latch_clock_plan_holds_data_steady_at_each_rising_clock():
+    pairs, cuts, stop = sequential.latch_clock_plan(LEVELS, SLEW, LOAD)
+    clock, data = pairs["clock"], pairs["data"]
+    rises = [time for (time, value), (_, after) in zip(clock, clock[1:]) if after > value]
+    assert len(rises) == 2
+    assert [at(data, time) for time in rises] == [pytest.approx(0.3), pytest.approx(0.1)]
+
+
+@pytest.mark.parametrize("kind, offset", [("setup", 2e-6), ("hold", -1e-6)])
+def test_constraint_plan_puts_the_data_edge_at_its_offset(kind, offset):
+    pairs, stop = sequential.constraint_plan(LEVELS, SLEW, LOAD, offset, 0, 1, kind)
+    clock, data = pairs["clock"], pairs["data"]
+    closing = next(time for time in np.linspace(0, stop, 200001) if at(clock, time) <= 0.2)
+    moved = next(time for time in np.linspace(0, stop, 200001) if at(data, time) >= 0.2)
+    wanted = -offset if kind == "setup" else offset
+    assert moved - closing == pytest.approx(wanted, abs=stop / 100000)
+
+
+# ---------------------------------------------------------------------------
+#  Search of a boundary
+# ---------------------------------------------------------------------------
+
+def test_boundary_within_its_resolution():
+    found = sequential.boundary(lambda offset: offset >= 1.3e-6, 10e-6, 10)
+    assert 1.3e-6 <= found <= 1.3e-6 + 20e-6 / 2 ** 10
+
+
+def test_boundary_that_fails_even_at_the_far_end():
+    with pytest.raises(sequential.SequentialError, match="fails even"):
+        sequential.boundary(lambda offset: False, 10e-6)
+
+
+def test_boundary_outside_the_range():
+    with pytest.raises(sequential.SequentialError, match="does not span"):
+        sequential.boundary(lambda offset: True, 10e-6)
+
+
+@pytest.mark.parametrize("reach, steps", [(0, 10), (1e-6, 0)])
+def test_boundary_refuses_a_garbled_search(reach, steps):
+    with pytest.raises(sequential.SequentialError):
+        sequential.boundary(lambda offset: True, reach, steps)
+
+
+@pytest.mark.parametrize("edge, value", [(2e-6, 2.2e-6), (-1e-6, -0.9e-6), (0.0, sequential.FLOOR)])
+def test_constraint_value_lies_on_the_safe_side(edge, value):
+    assert sequential.constraint_value(edge) == pytest.approx(value)
+
+
+# ---------------------------------------------------------------------------
+#  Stored state and a standing output
+# ---------------------------------------------------------------------------
+
+def run(q_values, q_n_values):
+    return {"q": np.array(q_values, dtype=float), "q_n": np.array(q_n_values, dtype=float)}
+
+
+def test_stored_state_of_each_sense():
+    assert sequential.stored(run([0.1, 0.3], [0.3, 0.1]), LEVELS) == 1
+    assert sequential.stored(run([0.3, 0.1], [0.1, 0.3]), LEVELS) == 0
+
+
+def test_an_undecided_state_fails():
+    with pytest.raises(sequential.SequentialError, match="neither state"):
+        sequential.stored(run([0.3, 0.21], [0.1, 0.19]), LEVELS)
+
+
+@pytest.mark.parametrize("move, verdict", [(0.099, True), (0.101, False)])
+def test_an_output_just_inside_or_past_half_its_swing(move, verdict):
+    assert sequential.stands(run([0.3, 0.3 - move, 0.3], [0.1, 0.1, 0.1]), LEVELS) is verdict
+    assert sequential.stands(run([0.3, 0.3, 0.3], [0.1, 0.1 + move, 0.1]), LEVELS) is verdict
+
+
+# ---------------------------------------------------------------------------
+#  Tables
+# ---------------------------------------------------------------------------
+
+def edge_result(rises, delay):
+    out = {"delay": delay, "slew": 2 * delay, "out_rises": rises}
+    back = {"delay": delay + 1e-7, "slew": 2 * delay, "out_rises": not rises}
+    return {"rises": rises, "q": out, "q_n": back, "energy": 1e-15}
+
+
+def grid(first_rise=True):
+    return {(i, j): [edge_result(first_rise, 1e-6 * (1 + i + j)),
+                     edge_result(not first_rise, 2e-6 * (1 + i + j))]
+            for i in range(2) for j in range(2)}
+
+
+def test_edge_arc_takes_each_output_edge():
+    arcs = sequential.arc_tables(grid(), ("Q", "Q_N"), (2e-15, 10e-15), 0.3, "CLK",
+                                 (None, None), "rising_edge")
+    assert arcs["Q"]["type"] == "rising_edge" and arcs["Q"]["sense"] is None
+    assert arcs["Q"]["cell_rise"][1][1] == pytest.approx(3e-6)
+    assert arcs["Q"]["cell_fall"][1][1] == pytest.approx(6e-6)
+    assert arcs["Q_N"]["cell_fall"][0][0] == pytest.approx(1.1e-6)
+
+
+def test_an_output_against_its_sense_fails():
+    with pytest.raises(sequential.SequentialError, match="against its negative_unate"):
+        sequential.arc_tables(grid(), ("Q", "Q_N"), (2e-15, 10e-15), 0.3, "D",
+                              ("negative_unate", "positive_unate"))
+
+
+def test_a_grid_point_missing_an_edge_fails():
+    runs = grid()
+    runs[1, 1] = runs[1, 1][:1]
+    with pytest.raises(sequential.SequentialError, match="no cell fall"):
+        sequential.arc_tables(runs, ("Q", "Q_N"), (2e-15, 10e-15), 0.3, "CLK", (None, None))
+
+
+# ---------------------------------------------------------------------------
+#  Start state
+# ---------------------------------------------------------------------------
+
+def test_start_line_puts_ports_and_inner_nets():
+    settings = {"ports": "CLK CLK_N Q Q_N VN VP VDD VSS",
+                "start": {"Q": "vdd - 0.2", "M": "vdd"}}
+    assert characterise.start_line(settings, 0.3) == ".ic v(q) = 0.1 v(xdut.m) = 0.3"
+
+
+def test_no_start_key_gives_no_line():
+    assert characterise.start_line({"ports": "D Q"}, 0.3) == ""
+
+
+def test_a_garbled_start_level_fails():
+    with pytest.raises(characterise.CharError):
+        characterise.start_line({"ports": "Q", "start": {"Q": "vdd -"}}, 0.3)
+
+
+# edges of a waveform between two times: (rises, falls)
+def edges_between(points, begin, end):
+    times = np.linspace(begin, end, 20001)
+    values = np.array([at(points, time) for time in times])
+    high = values > 0.2
+    return int(np.sum(~high[:-1] & high[1:])), int(np.sum(high[:-1] & ~high[1:]))
+
+
+# a divider's period energy holds a rising and a falling clock edge, its
+# timing window the rising edge alone, each opening with the clock settled low
+def test_divider_windows_hold_whole_clock_periods():
+    pairs, cuts, stop = sequential.divider_plan(LEVELS, SLEW, LOAD)
+    clock = pairs["clock"]
+    assert edges_between(clock, cuts[0], cuts[2]) == (1, 1)
+    assert edges_between(clock, cuts[2], stop) == (1, 1)
+    assert edges_between(clock, cuts[0], cuts[1]) == (1, 0)
+    assert edges_between(clock, cuts[2], cuts[3]) == (1, 0)
+    assert at(clock, cuts[0]) == pytest.approx(0.1) and at(clock, cuts[2]) == pytest.approx(0.1)
+
+
+# energy of a current step at an edge, less each state's own current
+def test_segmented_energy_takes_each_state_less_its_own_current():
+    time = np.linspace(0, 100e-6, 10001)
+    clock = np.where(time < 50e-6, 0.1, 0.3)
+    current = np.where(time < 50e-6, 2e-9, 2.1e-9)
+    pulse = (time >= 50e-6) & (time < 51e-6)
+    current = current + np.where(pulse, 1e-9, 0.0)
+    part = {"time": time, "clk": clock, "ivdd": -current}
+    energy = sequential.segmented_energy(part, "clk", LEVELS, 0.3, 1e-6)
+    assert energy == pytest.approx(0.3 * 1e-9 * 1e-6, rel=0.02)
+    assert sequential.segmented_energy(dict(part, ivdd=-(current - np.where(pulse, 1e-9, 0.0))),
+                                       "clk", LEVELS, 0.3, 1e-6) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_segmented_energy_needs_an_edge():
+    time = np.linspace(0, 1e-5, 101)
+    part = {"time": time, "clk": np.full_like(time, 0.1), "ivdd": np.full_like(time, -2e-9)}
+    with pytest.raises(sequential.SequentialError, match="no edge"):
+        sequential.segmented_energy(part, "clk", LEVELS, 0.3, 1e-6)

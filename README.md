@@ -4,8 +4,9 @@ Lastail builds a clock-generation macro for SKY130 from its own subthreshold sou
 (STSCL) slices. Every slice is drawn by a Magic Tcl procedure from a rule table, has a CDL
 schematic written apart from the layout, and abuts its neighbours in one row of fixed height. The
 first release holds the replica bias slice `stscl_bias`, the buffer and delay slice `stscl_buf`,
-and their first array `stscl_dly4` (the bias slice and four buffers). `stscl_buf` has Liberty
-at the tt and ss corners and a Verilog model with specify delays.
+their first array `stscl_dly4` (the bias slice and four buffers), the D latch `stscl_latch` and
+the divide-by-two `stscl_div2` (two latches of drive 1). `stscl_buf`, `stscl_latch` and
+`stscl_div2` have Liberty at the tt and ss corners and Verilog models with specify blocks.
 
 ## 1 Commands
 
@@ -14,7 +15,7 @@ Two commands do all of the set-up, each creating the Python 3.11 environment tha
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | builds every view (GDS and LEF from `layout/`, netlists from `signoff extract`, Liberty from the characteriser, Verilog from the Liberty), runs the DRC of `stscl_dly4` with kit cells against its edges, and runs `signoff run signoff/stscl.toml` |
+| `make`      | builds every view (GDS and LEF from `layout/`, netlists from `signoff extract`, Liberty from the characteriser, Verilog from the Liberty), runs the DRC of `stscl_dly4` with kit cells against its edges and of two abutted `stscl_div2`, and runs `signoff run signoff/stscl.toml` |
 | `make test` | runs the unit tests in `tests/`                                               |
 
 `make lef-update` copies the freshly built LEF files into `lef/`, and `make lib-update` copies
@@ -34,6 +35,7 @@ The project needs the tools below on the PATH, and the sky130A kit under `$PDK_R
 | ngspice   | benches and characterisation                          |
 | KLayout   | the kit's DRC deck for the abutment check             |
 | Netgen    | LVS, run by `signoff`                                 |
+| Icarus Verilog | the divider model's simulation in the unit tests |
 | Python 3.11, Tcl 8.6, GNU Make | scripts and build                    |
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/stscl.toml` is signed off. SIGNOFF OPEN
@@ -50,8 +52,8 @@ and every row, cell and fault of the specification not built yet.
 | `char/`     | characteriser: ngspice runs of the extracted cell in its bias fixture, measurement, Liberty writer |
 | `lib/`      | committed Liberty, one file per corner, rebuilt and compared on every run |
 | `verilog/`  | Verilog models with specify blocks and their generator (`generate.py`)   |
-| `benches/`  | ngspice decks and scripts that sign-off runs as benches (tail current, chain swing, replica bias, bias loop gain, delay) |
-| `analysis/` | studies (device sweep, mismatch regression, sizing, bias start-up, VP window, bias branch currents), the butterfly noise-margin bench and one-point cross-checks of the delay, bias and loop benches |
+| `benches/`  | ngspice decks and scripts that sign-off runs as benches (tail current, chain swing, replica bias, bias loop gain, delay, divider clock) |
+| `analysis/` | studies (device sweep, mismatch regression, sizing, bias start-up, VP window, bias branch currents), the butterfly noise-margin bench and one-point cross-checks of the delay, bias, loop and divider benches |
 | `signoff/`  | `stscl.toml`, the locked `stscl.limits.toml`, and `pending`          |
-| `tests/`    | unit tests; `tests/cases` holds own inputs, `tests/fixtures` files taken from elsewhere |
+| `tests/`    | unit tests; `tests/cases` holds own inputs, `tests/fixtures` files taken from elsewhere, `tests/faults` the planted faults as patches |
 | `doc/`      | slice frame (`slice_frame.rst`), device study (`device_study.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), delay study (`delay_study.rst`), the replica bias (`bias.rst`) and the design review table (`design_review.rst`) |

@@ -170,9 +170,9 @@ that the start key of ``signoff/stscl.toml`` gives the transistors). Edge arcs b
 paths such as ``(posedge CLK => (Q : D))``, and setup and hold a ``$setuphold`` check with the
 larger of the rise and fall values.
 
-The figures below are the middle grid point (4 us, 10 fF) of the Liberty files that
-``char/characterise.py`` wrote on the tree of the commit that adds this section, in ns unless
-stated.
+The figures below are the middle grid point (4 us, 10 fF) of the Liberty files committed at
+``e39cac3``, which ``char/characterise.py`` wrote and the ``.ci/run`` of a clean clone of that
+commit rebuilt with no entry changed, in ns unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,7 @@ stated.
      - 0.402, 0.798
      - 0.300, 0.583
 
-In the run of ``signoff run signoff/stscl.toml --only arcs,liberty,rebuilt`` on that tree, the
-latch's setup and hold passed at both corners (the cell works at each value and is disturbed
+In that run of ``signoff run signoff/stscl.toml`` the latch's setup and hold passed at both corners (the cell works at each value and is disturbed
 30% short of it), and 173 of the 174 arcs items passed. The one miss is the divider's energy at
 tt, listed in ``signoff/pending``: signoff adds rise_power and fall_power of Q, each the energy of
 one clock period here (-1.09 and -0.94 fJ at 1 us, 2 fF), and compares the sum (-2.03 fJ) with one

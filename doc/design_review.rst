@@ -512,7 +512,8 @@ figures cannot be reproduced from it.
    * - SQ-2
      - The drawn divider misses ``div2_fmax``: 43.3 kHz at ss 0.3 V and 47.3 to 56.2 kHz at the
        other five points, against 81.2 to 100.9 kHz for its schematic (``signoff sim
-       signoff/stscl.toml div2`` with and without ``--schematic``). The metal2 lanes that join
+       signoff/stscl.toml div2`` with and without ``--schematic`` on the tree of commit
+       ``e39cac3``, whose ``.ci/run`` gave the same extracted figures). The metal2 lanes that join
        the two latches add 12.6 and 13.1 fF of wiring to Q and Q_N and 8.2 and 8.4 fF to M and
        M_N (``build/extracted/stscl_div2.spice``), against about 17 fF of device charge.
      - serious

@@ -137,13 +137,13 @@ namespace eval slice {
     #  The slice
     # =======================================================================
 
-    # Latch bodies of the sizes of stscl_div2 side by side, in the table's order, with the
-    # port drops outside them: on the left the risers from the left chain
-    # pieces, on the right those from the right pieces. Every net of the
-    # table runs on its own lane; each latch's D, D_N, Q and Q_N drop to
-    # their lanes from their li points, CLK and CLK_N from the middle gate
-    # of their rows. The wells keep the outer margin from both edges, since
-    # dividers end rows beside kit cells.
+    # Two latch bodies of stscl_div2's sizes side by side, in the table's
+    # order, with the port drops outside them: on the left the risers from
+    # the left chain pieces, on the right those from the right pieces. Every
+    # net of the table runs on its own lane; each latch's D, D_N, Q and Q_N
+    # drop to their lanes from their li points, CLK and CLK_N from the middle
+    # gate of their rows. The wells keep the outer margin from both edges,
+    # since dividers end rows beside kit cells.
     proc stscl_div2 {} {
         variable div2_latches
         variable div2_lanes

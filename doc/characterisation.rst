@@ -170,9 +170,9 @@ that the start key of ``signoff/stscl.toml`` gives the transistors). Edge arcs b
 paths such as ``(posedge CLK => (Q : D))``, and setup and hold a ``$setuphold`` check with the
 larger of the rise and fall values.
 
-The figures below are the middle grid point (4 us, 10 fF) of the Liberty files committed at
-``e39cac3``, which ``char/characterise.py`` wrote and the ``.ci/run`` of a clean clone of that
-commit rebuilt with no entry changed, in ns unless stated.
+The figures below are the middle grid point (4 us, 10 fF) of the Liberty files that
+``char/characterise.py`` wrote for the commit that adds the mirrored master of ``stscl_div2``,
+and that the ``.ci/run`` of a clean clone of that commit rebuilt, in ns unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -193,19 +193,19 @@ commit rebuilt with no entry changed, in ns unless stated.
      - 1031, 967
      - 1096, 1031
    * - divider CLK to Q, rise, fall
-     - 13537, 11320
-     - 13924, 11638
+     - 11074, 10822
+     - 11424, 11071
    * - capacitance of D, CLK (latch), CLK (divider) (fF)
-     - 9.44, 50.9, 109.7
-     - 9.59, 51.8, 111.3
+     - 9.44, 50.9, 108.8
+     - 9.59, 51.8, 110.5
    * - leakage of latch, divider (nW)
      - 0.402, 0.798
      - 0.300, 0.583
 
-In that run of ``signoff run signoff/stscl.toml`` the latch's setup and hold passed at both corners (the cell works at each value and is disturbed
-30% short of it), and 173 of the 174 arcs items passed. The one miss is the divider's energy at
-tt, listed in ``signoff/pending``: signoff adds rise_power and fall_power of Q, each the energy of
-one clock period here (-1.09 and -0.94 fJ at 1 us, 2 fF), and compares the sum (-2.03 fJ) with one
-rise and one fall of CLK (-0.83 fJ in its run). At ss the same sum agrees within the factor of
-1.35 only because its first period reads -0.44 fJ, while the bias fixture is still recovering
-from the start.
+In that run of ``signoff run signoff/stscl.toml`` the latch's setup and hold passed at both
+corners (the cell works at each value and is disturbed 30% short of it), and 174 of the 175
+arcs items passed. The one miss is the divider's energy at ss, listed in ``signoff/pending``:
+signoff adds rise_power and fall_power of Q, each the energy of one clock period here (-0.92
+and -2.03 fJ at 1 us, 2 fF), and compares the sum (-2.95 fJ) with one rise and one fall of CLK
+(-2.08 fJ in its run), 1.42 times against 1.35. The two periods differ by 2.2 times because the
+bias fixture recovers for tens of microseconds after each edge (design review SQ-5).

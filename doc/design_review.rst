@@ -510,16 +510,20 @@ figures cannot be reproduced from it.
        steers at every point down to a 4 kHz clock (scratch). Covered by ``div2_fmax``, which
        starts its search at 16 kHz at every corner and supply.
    * - SQ-2
-     - The drawn divider misses ``div2_fmax``: 43.3 kHz at ss 0.3 V and 47.3 to 56.2 kHz at the
-       other five points, against 81.2 to 100.9 kHz for its schematic (``signoff sim
-       signoff/stscl.toml div2`` with and without ``--schematic`` on the tree of commit
-       ``e39cac3``, whose ``.ci/run`` gave the same extracted figures). The metal2 lanes that join
-       the two latches add 12.6 and 13.1 fF of wiring to Q and Q_N and 8.2 and 8.4 fF to M and
-       M_N (``build/extracted/stscl_div2.spice``), against about 17 fF of device charge.
+     - The drawn divider misses ``div2_fmax``. Its first layout, with six full-width metal2 lanes,
+       divided up to 43.3 kHz at ss 0.3 V and 47.3 to 56.2 kHz at the other points (``signoff
+       sim signoff/stscl.toml div2`` at commit ``e39cac3``), against 81.2 to 100.9 kHz for its
+       schematic (the same command with ``--schematic``). Its lanes added 12.6 and 13.1 fF of
+       wiring to Q and Q_N and 8.2 and 8.4 fF to M and M_N. With the master mirrored so that
+       both pair strips face each other, the wiring fell to 6.8, 7.2, 4.4 and 5.4 fF and the
+       figures rose to 52.7 kHz at ss 0.3 V and 56.2 to 65.4 kHz elsewhere. With every
+       extracted capacitor removed from the netlist the cell still stops at 65.4 kHz at ss
+       0.3 V, and with the drawn junction areas removed as well it reaches 79.5 kHz (scratch
+       copies of the netlist run through ``benches/div2.py``).
      - serious
-     - Open, in the pending row of ``div2_fmax``. Shorter joins (M and M_N by abutment on the
-       chain tracks, the feedback alone on a lane) or a higher drive with pairs scaled for
-       steering (SQ-1) are the candidates.
+     - Open, in the pending row of ``div2_fmax``. The load's source junction and the two Q_N end
+       columns of the pair strip cost as much as the wiring, so the row needs smaller junctions
+       on the output nets or a drive whose pairs are scaled for steering (SQ-1).
    * - SQ-3
      - The schematic ``stscl_bias`` has a second operating point at ss 0.3 V, 1 nA, with the pin
        at 0.35 V and the tails of a latch at 0.81 IBIAS; a divider's schematic proof on it reads
@@ -535,12 +539,22 @@ figures cannot be reproduced from it.
      - Open. ``tests/test_div2_model.py`` holds the model to dividing from time 0 without the
        delays, and from the first edge with them.
    * - SQ-5
-     - The divider's Liberty energy does not agree with signoff's ``arcs`` run at tt: the sum of
-       Q's rise_power and fall_power is -2.03 fJ (1 us, 2 fF) against -0.83 fJ for one rise and
-       one fall of CLK. Each entry is the energy of one clock period (-1.09 and -0.94 fJ), and Q
-       moves once a period, so the sum covers two periods. At ss the first period reads -0.44 fJ
-       against -1.76 fJ for the second, because the bias fixture recovers for tens of
-       microseconds after the start and after each edge (the supply current moves by 3 %).
+     - The divider's Liberty energy does not agree with signoff's ``arcs`` run at ss: the sum of
+       Q's rise_power and fall_power is -2.95 fJ (1 us, 2 fF) against -2.08 fJ for one rise and
+       one fall of CLK, 1.42 times against the 1.35 allowed. Each entry is the energy of the
+       clock period in which Q makes that edge (-0.92 and -2.03 fJ), and the two periods differ
+       by 2.2 times, because the bias fixture recovers for tens of microseconds after each edge
+       and the supply current moves by 3 % meanwhile. At tt the sum is -2.25 fJ against -1.55
+       fJ, within 1.35. The first layout of the divider gave the opposite pattern (tt missed by
+       2.4 times, ss within 1.35), so the figure follows the recovery more than the cell.
      - minor
      - Open, in ``signoff/pending``. The figures are a few femtojoules against 24 fJ of standing
        energy in one period of a 32.768 kHz clock (0.80 nW at tt, from the Liberty leakage).
+   * - SQ-6
+     - The clock pins of ``stscl_div2`` carry 110 to 115 fF, the gates of one 24/0.6 clock device
+       in each latch (Liberty of the ``.ci/run`` of the commit that adds this case). In the
+       macro a divider's Q drives the next divider's clock, so that net sees about 200 MOhm
+       times 120 fF, some 24 us, against a period of 61 us at the second stage.
+     - serious
+     - Open, for the macro's issue, whose ratio bench is to judge it. A buffer of higher drive
+       between stages, or clock devices scaled with the tail, are the candidates.

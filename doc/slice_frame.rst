@@ -161,9 +161,10 @@ strip.
      - 4.325 to 21.62
      - at the right edge, from the last Q_N column of the pair strip
 
-The pieces of ``stscl_div2`` are listed below. Each carries a metal1 riser from a via on the
-piece up to the net's lane (section 4.1), so a divider's Q and Q_N pieces meet the CLK and CLK_N
-pieces of a divider abutted on its right.
+The pieces of ``stscl_div2`` are listed below. CLK, CLK_N and Q end at a metal1 riser from a via on
+the piece up to the net's lane (section 4.1). Q_N runs from the right edge to the last Q_N column
+of the slave's pair strip, as the outputs of ``stscl_latch`` do. A divider's Q and Q_N pieces
+therefore meet the CLK and CLK_N pieces of a divider abutted on its right.
 
 .. list-table::
    :header-rows: 1
@@ -183,62 +184,77 @@ pieces of a divider abutted on its right.
      - at the riser to the CLK_N lane, x 1.12
    * - Q
      - chain high
-     - 42.51 to 44.16
-     - at the right edge, from the riser of the Q lane, x 42.67
+     - 43.69 to 44.62
+     - at the right edge, from the riser of the Q lane, x 43.85
    * - Q_N
      - chain low
-     - 42.97 to 44.16
-     - at the right edge, from the riser of the Q_N lane, x 43.13
+     - 26.805 to 44.62
+     - at the right edge, from the slave's last Q_N column, x 26.965
 
 ``stscl_bias`` has no chain pieces, and its chain heights hold no metal2.
 
 4.1 Metal2 lanes inside ``stscl_div2``
 --------------------------------------
 
-``stscl_div2`` joins its two latch bodies, and each body to its ports, on six metal2 lanes
-0.28 wide above the chain tracks, one for each net, at the heights below. Every li1 point of a
-body that belongs on a net (the D and D_N gate contacts, a point on the Q and Q_N nets, and the
-middle gate of each clock row) drops to its lane in metal1, 0.23 wide, with a via1 at the lane.
-The drops stand at least 0.44 apart, so a drop passes the via pad of another at any height. The
-lanes lie over the load wells, where the loads have no metal1 below the VP track and no metal2.
+``stscl_div2`` draws its master body mirrored at the left and its slave body plain at the right,
+so that the two pair strips face each other in the middle of the cell (section 10). Each net of
+the divider runs on one metal2 lane 0.28 wide, at a height of its own, from its leftmost to its
+rightmost point and no farther. Every li1 point of a body that belongs on a net (the D and D_N
+gate contacts, a point on the Q column and on the first Q_N column at the height of the Q hold
+gate contact, and the gate of each clock row nearest the middle of the cell) rises to its lane
+in metal1, 0.23 wide, with a via1 at the lane. A point at the lane's own height takes its via1 on
+its contact. Drops never fall, so every lane lies at or above the points that it joins. The
+generator refuses points of two nets that stand less than 0.415 apart (half a via1 pad, half a
+drop and met1.2), so a drop passes the via pads of another at any height. The points stand on
+the 0.44 pitch of the pair strip's gates and columns.
+
+The lanes are listed below, the lowest first. The joins of the master's outputs and of the
+feedback lie low, just above the gate contacts, and the clock lanes lie well above them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 22 50
+   :widths: 12 12 20 56
 
    * - lane
      - centre y
      - x
      - joins
-   * - CLK
-     - 6.60
-     - 0.50 to 29.585
-     - the CLK piece, the master's CLK_N row, the slave's CLK row
-   * - CLK_N
-     - 7.16
-     - 0.96 to 40.145
-     - the CLK_N piece, the master's CLK row, the slave's CLK_N row
-   * - Q
-     - 7.72
-     - 2.945 to 42.83
-     - the master's D_N gate, the slave's Q, the Q piece
-   * - Q_N
-     - 8.28
-     - 2.065 to 43.29
-     - the master's D gate, the slave's Q_N, the Q_N piece
    * - M
-     - 8.84
-     - 4.705 to 22.865
-     - the master's Q, the slave's D gate
+     - 5.775
+     - 19.605 to 24.045
+     - the master's Q column (x 19.765, at the lane's height), the slave's D gate (x 23.885)
+   * - Q_N
+     - 6.335
+     - 20.925 to 23.605
+     - the master's D gate (x 21.085), the slave's first Q_N column (x 23.445)
    * - M_N
-     - 9.40
-     - 1.625 to 23.745
-     - the master's Q_N, the slave's D_N gate
+     - 6.895
+     - 21.365 to 24.925
+     - the master's first Q_N column (x 21.525), the slave's D_N gate (x 24.765)
+   * - Q
+     - 7.735
+     - 20.045 to 44.01
+     - the master's D_N gate (x 20.205), the slave's Q column (x 25.205), the riser of the Q
+       piece (x 43.85)
+   * - CLK
+     - 10.50
+     - 0.50 to 28.125
+     - the riser of the CLK piece, the last gate of the master's CLK_N row (x 6.445), the first
+       gate of the slave's CLK row (x 27.965)
+   * - CLK_N
+     - 11.60
+     - 0.96 to 38.685
+     - the riser of the CLK_N piece, the last gate of the master's CLK row (x 17.005), the first
+       gate of the slave's CLK_N row (x 38.525)
 
-The lanes stand 0.56 apart, which leaves 0.28 between two lanes, twice met2.2, and each via pad
-(0.32 by 0.26) lies within its lane. The highest centre allowed is 11.86, where a lane keeps
-met2.2 (0.14) to the VP track, which leaves room for ten lanes. M and M_N carry net labels, so
-extraction keeps their names for the start values that sign-off sets.
+The heights are set in the generator's lane table and checked before anything is drawn. A lane
+must stand at least 0.42 (the track width and met2.2) above the chain high track and below the
+VP track, so centres from 3.93 to 11.86 are allowed, and 0.42 above the lane below it. The data
+lanes overlap one another by 2.24 to 4.00 only, between the pair strips. Q runs on to its riser
+over the slave's clock strip, 2.3 above the clock rows and 4.9 above the Q_N piece, because a
+lane over bare field carries less capacitance than the chain track over the strip's gates and
+straps. M and M_N carry net labels, so extraction keeps their names for the start values that
+sign-off sets.
 
 5 Wells
 =======
@@ -279,8 +295,10 @@ The loads of ``stscl_latch`` and of both latches of ``stscl_div2`` are single fi
 (10/0.15) as two fingers of 5 um that share one drain column between their two sources, in one
 well 1.51 wide with the n-tap under the drain, for cells of a higher drive. The wells of
 ``stscl_div2`` keep 1.46 from both its left and right edges, since a divider can end a row beside
-kit cells (its abutment check places them there). They span x 1.46 to 2.54, 4.11 to 5.19, 21.94
-to 23.02 and 24.59 to 25.67.
+kit cells (its abutment check places them there). All four stand in the middle of the cell, over
+the facing pair strips, and span x 18.12 to 19.20 and 20.77 to 21.85 (the master's Q and Q_N
+loads) and 23.12 to 24.20 and 25.77 to 26.85 (the slave's Q_N and Q loads). The two Q_N wells
+face each other exactly 1.27 apart, which sets the gap of 1.63 between the pair strips.
 
 All other PMOS devices of ``stscl_bias`` (the amplifiers' pairs, tails and output devices,
 the VN output mirror and the start-up devices) share one n-well at VDD, tapped to VDD by n-taps
@@ -371,8 +389,9 @@ metal4 and metal5 over the extent of the capacitors and their stacks in ``stscl_
 ================
 
 The sizes below are those of ``build/lef/*.lef`` from the build of section 9: the first three
-at commit ``64bc8c8``, ``stscl_latch`` and ``stscl_div2`` on the working tree over commit
-``9217687``, the build that also gave the first three cells unchanged.
+at commit ``64bc8c8``, ``stscl_latch`` on the working tree over commit ``9217687``, and
+``stscl_div2`` from ``make layout`` on the working tree over commit ``0e8402c``. That last build
+gave the other four abstracts byte for byte as committed.
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +422,12 @@ at commit ``64bc8c8``, ``stscl_latch`` and ``stscl_div2`` on the working tree ov
        edge, 0.27 of diffusion spacing, the clock strip of eighteen gates to x 21.03, and the
        keep-out, rounded up to whole sites (area 294.03 um2)
    * - ``stscl_div2``
-     - 44.16 x 13.60
-     - 96
-     - the two left risers, two latch bodies of twenty-two gates, 0.27 apart, from where the
-       master's Q_N load well keeps 1.46 from the edge, the two right risers and the keep-out
-       (area 600.58 um2)
+     - 44.62 x 13.60
+     - 97
+     - the two left risers, the mirrored master body from x 1.46, where its first column's pad
+       keeps met1.2 to the CLK_N riser, the gap of 1.63 between the pair strips that keeps
+       nwell.2a between the facing Q_N load wells, the slave body to x 43.51, the riser of Q and
+       the keep-out, rounded up to whole sites (area 606.83 um2)
 
 9 Building and checking
 =======================
@@ -452,12 +472,114 @@ strapped down to the tap row, as in ``stscl_buf``; the CLK and CLK_N gates are c
 the clock strip on an li1 row each. The Q_N load's drain comes down onto the first column of the
 pair strip, the Q load's onto the Q hold gate's contact.
 
+A body can also be drawn mirrored (the third argument of ``latch_body``). Both strips then hold
+their items in reverse order, the clock strip starts at the body's origin with the pair strip on
+its right, and each load takes the other side of its drain column. The heights and the wiring
+are those of the plain body. ``stscl_latch`` draws its body plain, and ``stscl_div2`` draws the
+master mirrored and the slave plain, which puts the master's first Q_N column and the slave's
+first Q_N column face to face. ``latch_wells`` reckons the load wells of either form without
+Magic, for the placement of the bodies.
+
 The pair strip gives Q_N its two end columns and Q one inner column, so Q_N carries about
 1.2 um2 more drain diffusion than Q in each body (3.81 against 2.65 um2 of diffusion on the
 pins of ``stscl_latch``). The wiring capacitance of the pex netlists that sign-off wrote is
-5.58 fF on Q and 6.31 fF on Q_N in ``stscl_latch``. In ``stscl_div2`` the capacitors of
-``build/extracted/stscl_div2.spice`` (``signoff extract``) sum to 12.57 and 13.09 fF on Q and
-Q_N and 8.18 and 8.40 fF on M and M_N, most of it the lanes of section 4.1.
+5.58 fF on Q and 6.31 fF on Q_N in ``stscl_latch``.
+
+The sums of the capacitors on each net of ``build/extracted/stscl_div2.spice`` (``signoff extract
+signoff/stscl.toml stscl_div2``) are given below, before the bodies faced each other (the
+extraction in ``build/`` at commit ``0e8402c``) and after (the working tree over ``0e8402c``).
+A capacitor between two of the nets counts on both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - net
+     - before (fF)
+     - after (fF)
+     - of which in the bodies alone (fF)
+   * - Q
+     - 12.57
+     - 6.78
+     - 3.46
+   * - Q_N
+     - 13.09
+     - 7.23
+     - 4.12
+   * - M
+     - 8.18
+     - 4.40
+     - 3.43
+   * - M_N
+     - 8.40
+     - 5.35
+     - 4.15
+   * - CLK
+     - 11.08
+     - 11.14
+     -
+   * - CLK_N
+     - 14.36
+     - 13.88
+     -
+
+The last column is the share of the output's own body and of the D gate contact that it feeds,
+with no lane, drop or piece drawn (a scratch extraction with Magic's settings of ``signoff
+extract``, on a copy of the layout whose points carried labels of their own). About 0.78 fF of
+each is the load's n-well to the substrate (120 aF/um2 over 1.08 x 6.04 um). Q_N and M_N carry
+0.7 fF more than Q and M, for the second Q_N column and its metal1 run.
+
+The highest clock that the divider divides (``signoff sim signoff/stscl.toml div2``, extracted
+netlists, seed 1) is given below in kHz, before (the run in ``build/`` at commit ``0e8402c``, the
+figures of design review SQ-2) and after (the working tree over ``0e8402c``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - VDD (V)
+     - before
+     - after
+     - row
+   * - tt
+     - 0.30
+     - 47.26
+     - 56.20
+     - missed
+   * - tt
+     - 0.40
+     - 53.82
+     - 64.00
+     - missed
+   * - tt
+     - 0.50
+     - 56.20
+     - 65.40
+     - missed
+   * - ss
+     - 0.30
+     - 43.34
+     - 52.66
+     - missed
+   * - ss
+     - 0.40
+     - 52.66
+     - 61.29
+     - missed
+   * - ss
+     - 0.50
+     - 55.00
+     - 64.00
+     - missed
+
+The row ``div2_fmax`` needs 65.536 kHz, and the bench's search steps from 65.40 to 66.85 kHz
+there. Shorter wiring alone cannot close it. In scratch runs of ``benches/div2.py`` at ss 0.3 V on
+edited copies of the netlist above, the divider reaches 64.00 kHz with every capacitor on Q,
+Q_N, M and M_N removed, 65.40 kHz with every capacitor removed, and 79.48 kHz with the
+capacitors and the drawn junction areas (ad, as, pd and ps) removed, against 81.2 kHz for the
+schematic (design review SQ-2). The load's source junction to its well and the Q_N end columns weigh as much as the
+remaining wiring.
 
 ``layout/stscl_div2.tcl`` names the nets of each latch in one table, one line for each latch:
 
@@ -467,12 +589,17 @@ Q_N and 8.18 and 8.40 fF on M and M_N, most of it the lanes of section 4.1.
    {slave   {M M_N}  {CLK CLK_N}  {Q Q_N}}
 
 with the roles {D D_N} {CLK CLK_N} {Q Q_N}, as on the XMASTER and XSLAVE lines of the
-schematic. The lanes and drops of section 4.1 are drawn from these names alone, so an exchange
-of two names on a line redraws the divider, clean of DRC, as the schematic with the same
-exchange. The two planted faults are such exchanges, each a one-line patch of the schematic
-and of this table: ``tests/faults/latch_clock_swap.patch`` (the master's CLK and CLK_N) and
-``tests/faults/div2_feedback_reversed.patch`` (the master fed Q, not Q_N). Each was applied with
-``patch -p1`` to a copy of the tree, whose layout and extraction were rebuilt; there
-``signoff run signoff/stscl.toml --only lvs`` and ``--only drc`` passed with the fault. In the
-copy of ``div2_feedback_reversed``, with the table's line taken back and the schematic left
+schematic. The first line is drawn mirrored and the second plain. Two further tables of the same
+file give the height of each net's lane (section 4.1) and each port's track, edge and kind (a
+riser to the lane, or a piece to the output column of the latch that drives the net). The lanes,
+drops and column pieces are drawn from these names alone, so an exchange of two names on a line
+redraws the divider, clean of DRC, as the schematic with the same exchange. The two planted
+faults are such exchanges, each a one-line patch of the schematic and of the latch table:
+``tests/faults/latch_clock_swap.patch`` (the master's CLK and CLK_N) and
+``tests/faults/div2_feedback_reversed.patch`` (the master fed Q, not Q_N). The table's lines are
+those of commit ``0e8402c``, so both patches stand as they were. Each was applied with
+``patch -p1`` to a copy of the working tree over ``0e8402c``, whose layout and extraction were
+rebuilt with ``make layout`` and ``signoff extract signoff/stscl.toml stscl_latch stscl_div2``;
+there ``signoff run signoff/stscl.toml --only lvs`` and ``--only drc`` passed with the fault. In
+the copy of ``div2_feedback_reversed``, with the table's line taken back and the schematic left
 faulted, LVS failed on M and M_N.

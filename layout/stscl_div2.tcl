@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  stscl_div2.tcl    divide-by-two: master and slave latch bodies, lanes between them
+#  stscl_div2.tcl    divide-by-two: two latch bodies face to face, short joins
 # ---------------------------------------------------------------------------
 
 namespace eval slice {
@@ -12,20 +12,27 @@ namespace eval slice {
         {slave   {M M_N}  {CLK CLK_N}  {Q Q_N}}
     }
 
-    # one metal2 lane per net above the chain tracks, the lowest first
-    variable div2_lanes {CLK CLK_N Q Q_N M M_N}
-
-    # ports on chain pieces, in the schematic's order: net, track and edge
-    variable div2_ports {
-        {CLK    chain_hi  left}
-        {CLK_N  chain_lo  left}
-        {Q      chain_hi  right}
-        {Q_N    chain_lo  right}
+    # metal2 lanes, net and centre height in um, the lowest first: the
+    # joins between the pair strips low, the clock lanes well above them
+    variable div2_lanes {
+        {M      5.775}
+        {Q_N    6.335}
+        {M_N    6.895}
+        {Q      7.735}
+        {CLK    10.50}
+        {CLK_N  11.60}
     }
 
-    # lanes: the lowest lane's centre and the pitch, in nm
-    variable lane_low   6600
-    variable lane_pitch 560
+    # Ports on chain pieces, in the schematic's order: net, track, edge and
+    # how the piece meets its net. A lane piece ends at a riser up to the
+    # net's lane; a column piece runs from the right edge to the output
+    # column of the latch that drives the net, as in stscl_latch.
+    variable div2_ports {
+        {CLK    chain_hi  left   lane}
+        {CLK_N  chain_lo  left   lane}
+        {Q      chain_hi  right  lane}
+        {Q_N    chain_lo  right  column}
+    }
 
     # roles of a latch's nets, in the order of its entry
     variable latch_roles {D D_N CLK CLK_N Q Q_N}
@@ -34,20 +41,43 @@ namespace eval slice {
     #  Nets and lanes, free of Magic
     # =======================================================================
 
-    # Centre of lane index, which keeps met2.2 to the VP track.
-    proc lane_y {index} {
-        variable lane_low
-        variable lane_pitch
-        if {![string is integer -strict $index] || $index < 0} {
-            error "a lane index is a whole number of at least 0, not '$index'"
-        }
-        set y [expr {$lane_low + $index * $lane_pitch}]
+    # The lane table checked: every height on the grid, the lanes a
+    # track's width and met2.2 apart, the lowest clear of the chain high
+    # track, the highest clear of the VP track. Returns {net y} in nm.
+    proc lane_heights {lanes} {
         set half [expr {[frame track] / 2}]
-        set ceiling [expr {[frame vp] - $half - [rule_nm met2.2] - $half}]
-        if {$y > $ceiling} {
-            error "lane $index at $y nm is above [expr {$ceiling / 1000.0}] um, within met2.2 of the VP track"
+        set pitch [expr {[frame track] + [rule_nm met2.2]}]
+        set floor [expr {[frame chain_hi] + $pitch}]
+        set ceiling [expr {[frame vp] - $pitch}]
+        if {![llength $lanes]} {
+            error "the divider has no lanes"
         }
-        return $y
+        set heights [dict create]
+        set below ""
+        foreach lane $lanes {
+            if {[llength $lane] != 2} {
+                error "a lane is {net height}, not {$lane}"
+            }
+            lassign $lane net height
+            if {[dict exists $heights $net]} {
+                error "a net has two lanes: $net"
+            }
+            check_number "the height of lane $net" $height
+            check_grid "the height of lane $net" $height
+            set y [nm $height]
+            if {$y < $floor} {
+                error "lane $net at $height um is below [expr {$floor / 1000.0}] um, within met2.2 of the chain high track"
+            }
+            if {$y > $ceiling} {
+                error "lane $net at $height um is above [expr {$ceiling / 1000.0}] um, within met2.2 of the VP track"
+            }
+            if {$below ne "" && $y - $below < $pitch} {
+                error "lane $net at $height um stands less than [expr {$pitch / 1000.0}] um above the lane below it"
+            }
+            dict set heights $net $y
+            set below $y
+        }
+        return $heights
     }
 
     # The table's nets checked against the lanes and the ports. Returns
@@ -62,6 +92,7 @@ namespace eval slice {
         }
         set found {}
         set names {}
+        set outputs {}
         set count [dict create]
         foreach entry $latches {
             if {[llength $entry] != 4} {
@@ -86,13 +117,23 @@ namespace eval slice {
                 lappend found [list $name $role $net]
                 dict incr count $net
             }
+            lappend outputs {*}[lindex $entry 3]
+        }
+        if {[llength $latches] != 2} {
+            error "the divider faces two latch bodies, not [llength $latches]"
         }
         foreach port $ports {
-            lassign $port net track side
-            if {[llength $port] != 3 || $net ni $lanes || $track ni {chain_hi chain_lo} || $side ni {left right}} {
-                error "a port is {net chain_hi|chain_lo left|right} with a net that has a lane, not {$port}"
+            lassign $port net track side kind
+            if {[llength $port] != 4 || $net ni $lanes || $track ni {chain_hi chain_lo}
+                    || $side ni {left right} || $kind ni {lane column}} {
+                error "a port is {net chain_hi|chain_lo left|right lane|column} with a net that has a lane, not {$port}"
             }
-            dict incr count $net
+            if {$kind eq "column" && ($side ne "right" || $net ni $outputs)} {
+                error "port $net is a column piece, which needs the right edge and a net that a latch drives"
+            }
+            if {$kind eq "lane"} {
+                dict incr count $net
+            }
         }
         foreach net $lanes {
             if {![dict exists $count $net] || [dict get $count $net] < 2} {
@@ -102,26 +143,64 @@ namespace eval slice {
         return $found
     }
 
+    # Points of different nets, as {net {x y kind}}, must stand a drop's
+    # pitch apart in x, so that a drop passes another's via pads at any
+    # height. Returns the pitch.
+    proc check_drops {points} {
+        set wire [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
+        set pad [lindex [pad_size m1 via1 h] 0]
+        set pitch [expr {($pad + $wire) / 2 + [rule_nm met1.2]}]
+        set flat {}
+        dict for {net list} $points {
+            foreach point $list {
+                lappend flat [list [lindex $point 0] $net]
+            }
+        }
+        set flat [lsort -integer -index 0 $flat]
+        for {set i 1} {$i < [llength $flat]} {incr i} {
+            lassign [lindex $flat [expr {$i - 1}]] x1 net1
+            for {set j $i} {$j < [llength $flat]} {incr j} {
+                lassign [lindex $flat $j] x2 net2
+                if {$x2 - $x1 >= $pitch} {
+                    break
+                }
+                if {$net1 ne $net2} {
+                    error "drops of $net1 and $net2 stand [expr {$x2 - $x1}] nm apart, under the $pitch nm pitch"
+                }
+            }
+        }
+        return $pitch
+    }
+
     # =======================================================================
     #  Wiring
     # =======================================================================
 
     # A net's lane and its drops. Each point is {x y kind}: an li point of a
-    # latch (kind li) or a chain piece's via (kind m2). Each drop rises or
-    # falls in metal1 from its point to the lane, which joins the drops in
-    # metal2. Returns the lane's rectangle.
+    # latch (kind li) or a chain piece's via (kind m2). Each drop rises in
+    # metal1 from its point to the lane, which joins the drops in metal2; a
+    # point at the lane's own height takes its via1 on its contact. Returns
+    # the lane's rectangle.
     proc lane_net {y points} {
         set wire [expr {[rule_nm ct.1] + 2 * [rule_nm met1.4]}]
         set via_half [expr {[lindex [pad_size m2 via1 h] 0] / 2}]
         set xs {}
         foreach point $points {
             lassign $point x py kind
-            switch -- $kind {
-                li { vias $x $py li m1 v }
-                m2 { vias $x $py m1 m2 h 1 }
-                default { error "no drop from a point of kind '$kind'" }
+            if {$kind ni {li m2}} {
+                error "no drop from a point of kind '$kind'"
             }
-            vwire m1 $py $y $x $wire
+            if {$py > $y} {
+                error "a drop from $py nm would fall to its lane at $y nm"
+            }
+            if {$kind eq "li"} {
+                vias $x $py li m1 v
+            } else {
+                vias $x $py m1 m2 h 1
+            }
+            if {$py < $y} {
+                vwire m1 $py $y $x $wire
+            }
             vias $x $y m1 m2 h 1
             lappend xs $x
         }
@@ -137,24 +216,55 @@ namespace eval slice {
     #  The slice
     # =======================================================================
 
-    # Two latch bodies of stscl_div2's sizes side by side, in the table's
-    # order, with the port drops outside them: on the left the risers from
-    # the left chain pieces, on the right those from the right pieces. Every
-    # net of the table runs on its own lane; each latch's D, D_N, Q and Q_N
-    # drop to their lanes from their li points, CLK and CLK_N from the middle
-    # gate of their rows. The wells keep the outer margin from both edges,
-    # since dividers end rows beside kit cells.
+    # The gate of a clock row nearest x, where the row's drop stands.
+    proc nearest_gate {gates x} {
+        if {![llength $gates]} {
+            error "a clock row has no gates"
+        }
+        set best [lindex $gates 0]
+        foreach gate $gates {
+            if {abs($gate - $x) < abs($best - $x)} {
+                set best $gate
+            }
+        }
+        return $best
+    }
+
+    # Least x0 of a plain body beside a mirrored one: diffusion spacing
+    # between the strips, nwell.2a between the facing load wells, and
+    # met1.2 between the facing column pads.
+    proc facing_x0 {cell mirrored} {
+        set offset [expr {[end_diffusion] - [rule_nm licon.11] - [rule_nm licon.1] / 2}]
+        set pad_half [expr {[lindex [pad_size m1 mcon h] 0] / 2}]
+        set right [dict get $mirrored right]
+        set well_right [lindex [lsort -integer -index 1 [dict get $mirrored wells]] end 1]
+        set m1_right [expr {$right - $offset + $pad_half + [rule_nm met1.2]}]
+        set x0 [latch_x0 $cell [expr {$well_right + [rule_nm nwell.2a]}] $m1_right]
+        return [expr {max($x0, $right + [rule_nm difftap.3])}]
+    }
+
+    # The table's first latch mirrored at the left, its second plain at the
+    # right, so that the pair strips face each other and the joins of the
+    # master's outputs and of the feedback stay between them. Every net
+    # runs on its own lane, only as long as its points: each latch's D,
+    # D_N, Q and Q_N drop to their lanes from their li points, CLK and
+    # CLK_N from the gate of their rows nearest the middle. The risers of
+    # the lane ports stand outside the bodies, the column ports run along
+    # their tracks as stscl_latch's outputs do. The wells keep the outer
+    # margin from both edges, since dividers end rows beside kit cells.
     proc stscl_div2 {} {
         variable div2_latches
         variable div2_lanes
         variable div2_ports
         set cell stscl_div2
-        set nets [div2_nets $div2_latches $div2_lanes $div2_ports]
+        set heights [lane_heights $div2_lanes]
+        div2_nets $div2_latches [dict keys $heights] $div2_ports
 
         begin_cell $cell
         set keepout [frame keepout]
         set via_half [expr {[lindex [pad_size m1 via1 h] 0] / 2}]
         set pad_half [expr {[lindex [pad_size m1 mcon h] 0] / 2}]
+        set m2_half [expr {[lindex [pad_size m2 via1 h] 0] / 2}]
         set space [rule_nm met1.2]
         set step [expr {2 * $via_half + $space}]
         set points [dict create]
@@ -173,43 +283,53 @@ namespace eval slice {
             }
         }
 
-        # latch bodies
-        set x0 [latch_x0 $cell [frame well_outer] $m1_left]
-        foreach entry $div2_latches {
-            set body [latch_body $cell $x0]
+        # latch bodies, the pair strips face to face
+        set master [latch_body $cell [latch_x0 $cell [frame well_outer] $m1_left 1] 1]
+        set slave [latch_body $cell [facing_x0 $cell $master]]
+        set middle [expr {([dict get $master right] + [dict get $slave left]) / 2}]
+        set drivers [dict create]
+        foreach entry $div2_latches body [list $master $slave] {
             foreach role {D D_N Q Q_N} net [concat [lindex $entry 1] [lindex $entry 3]] {
                 dict lappend points $net [concat [dict get $body terminal $role] li]
             }
             foreach role {CLK CLK_N} net [lindex $entry 2] {
                 set row [dict get $body clock $role]
-                set gates [dict get $row gates]
-                dict lappend points $net [list [lindex $gates [expr {[llength $gates] / 2}]] [dict get $row y] li]
+                dict lappend points $net [list [nearest_gate [dict get $row gates] $middle] [dict get $row y] li]
             }
-            set right [dict get $body right]
-            set x0 [expr {$right + [rule_nm difftap.3]}]
+            foreach role {Q Q_N} net [lindex $entry 3] {
+                dict set drivers $net [dict get $body output $role]
+            }
         }
+        set right [dict get $slave right]
 
-        # risers of the right ports, clear of the last body's column pads
+        # right ports: risers clear of the slave's column pads, or vias on
+        # the driving latch's output columns
         set column_offset [expr {[end_diffusion] - [rule_nm licon.11] - [rule_nm licon.1] / 2}]
         set x [expr {$right - $column_offset + $pad_half + $space + $via_half}]
-        set last [expr {$right - $via_half}]
+        set last $right
         foreach port $div2_ports {
-            lassign $port net track side
-            if {$side eq "right"} {
+            lassign $port net track side kind
+            if {$side ne "right"} {
+                continue
+            }
+            if {$kind eq "column"} {
+                set column [dict get $drivers $net]
+                vias $column [track_y $track] li m2 h
+                dict set piece $net [list $track [expr {$column - $m2_half}] right]
+            } else {
                 dict lappend points $net [list $x [track_y $track] m2]
                 dict set piece $net [list $track [expr {$x - $via_half}] right]
-                set last $x
+                set last [expr {$x + $via_half}]
                 incr x $step
             }
         }
-        set width [sites_for [expr {$last + $via_half + $keepout}]]
+        set width [sites_for [expr {$last + $keepout}]]
 
         # lanes, and the master's outputs named
+        check_drops $points
         set lane [dict create]
-        set index 0
-        foreach net $div2_lanes {
-            dict set lane $net [lane_net [lane_y $index] [dict get $points $net]]
-            incr index
+        dict for {net y} $heights {
+            dict set lane $net [lane_net $y [dict get $points $net]]
         }
         foreach net {M M_N} {
             net_label $net m2 {*}[dict get $lane $net]

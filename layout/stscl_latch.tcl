@@ -57,15 +57,64 @@ namespace eval slice {
         return [list [expr {$drain + $enclose}] [expr {$length - $drain + $enclose}]]
     }
 
-    # Least x0 of a latch body whose Q_N load well keeps well_margin from the
-    # left edge and whose metal1 stays clear of m1_left.
-    proc latch_x0 {cell well_margin m1_left} {
+    # a load side seen in a mirror
+    proc mirror_side {side mirror} {
+        if {$mirror} {
+            return [string map {left right right left} $side]
+        }
+        return $side
+    }
+
+    # The load wells of a latch body at x0 = 0, mirrored or not, as
+    # {x1 x2} of the Q_N load's well and then the Q load's, free of Magic.
+    proc latch_wells {cell {mirror 0}} {
+        variable latch_pair_items
+        check_mirror $mirror
         set plan [latch_size $cell]
         set load [dict get $plan load]
+        set l [dict get $plan l]
+        set items $latch_pair_items
+        set pair_x0 0
+        if {$mirror} {
+            set items [lreverse $items]
+            set clock_items [latch_clock_items [dict get $plan clock_groups] [dict get $plan tail_groups]]
+            set pair_x0 [expr {[strip_length [expr {[llength $clock_items] / 2}] $l] + [rule_nm difftap.3]}]
+        }
+        set qn_columns [strip_where $items Q_N 0]
+        set qn_index [lindex $qn_columns [expr {$mirror ? "end" : 0}]]
+        set drains [list [item_x $qn_index $l] [item_x [strip_where $items Q 1] $l]]
+        set wells {}
+        foreach side [latch_load_sides $load] drain $drains {
+            lassign [load_reach $load [mirror_side $side $mirror]] left right
+            lappend wells [list [expr {$pair_x0 + $drain - $left}] [expr {$pair_x0 + $drain + $right}]]
+        }
+        return $wells
+    }
+
+    # x of a strip's item from the strip's left end, as fet_strip places it
+    proc item_x {index l} {
+        set offset [expr {[end_diffusion] - [rule_nm licon.11] - [rule_nm licon.1] / 2}]
+        set x [expr {$offset + ($index / 2) * ([inner_diffusion] + $l)}]
+        if {$index % 2} {
+            set x [expr {$x + [rule_nm licon.1] / 2 + [rule_nm licon.11] + $l / 2}]
+        }
+        return $x
+    }
+
+    # mirror flag check
+    proc check_mirror {mirror} {
+        if {$mirror ni {0 1}} {
+            error "a latch body is drawn mirrored (1) or not (0), not '$mirror'"
+        }
+    }
+
+    # Least x0 of a latch body whose leftmost load well keeps well_margin
+    # from the left edge and whose metal1 stays clear of m1_left.
+    proc latch_x0 {cell well_margin m1_left {mirror 0}} {
         set offset [expr {[end_diffusion] - [rule_nm licon.11] - [rule_nm licon.1] / 2}]
         set pad_half [expr {[lindex [pad_size m1 mcon h] 0] / 2}]
-        set reach [lindex [load_reach $load [lindex [latch_load_sides $load] 0]] 0]
-        set x0 [expr {max([frame keepout], $m1_left + $pad_half - $offset, $well_margin + $reach - $offset)}]
+        set lowest [lindex [lsort -integer -index 0 [latch_wells $cell $mirror]] 0 0]
+        set x0 [expr {max([frame keepout], $m1_left + $pad_half - $offset, $well_margin - $lowest)}]
         set grid [rule_nm x.1b]
         return [expr {(($x0 + $grid - 1) / $grid) * $grid}]
     }
@@ -76,13 +125,17 @@ namespace eval slice {
     # strip; Q_N's hold gate on the same row, joined in li to the last Q_N
     # column; Q's hold gate a row higher, joined to the Q column. The Q_N
     # load stands over the first column, the Q load over Q's hold gate.
-    # Returns a dict: right (the body's right end), terminal {role {x y}}
+    # A mirrored body is the same drawn right to left, its clock strip at
+    # x0 and its pair strip on the right.
+    # Returns a dict: left and right (the body's ends), terminal {role {x y}}
     # with an li point on each of D, D_N, Q and Q_N, output {Q x Q_N x} of
-    # the Q and Q_N columns, and clock {CLK {y gates} CLK_N {y gates}}.
-    proc latch_body {cell x0} {
+    # the Q and Q_N columns, clock {CLK {y gates} CLK_N {y gates}}, and
+    # wells, the {x1 x2} of the Q_N load's well and the Q load's.
+    proc latch_body {cell x0 {mirror 0}} {
         variable latch_pair_items
         variable latch_pair_devices
         variable latch_clock_devices
+        check_mirror $mirror
         set plan [latch_size $cell]
         dict with plan {}
         set li_w [rule_nm li.1]
@@ -90,10 +143,20 @@ namespace eval slice {
 
         # strips, diffusion spacing apart
         set items $latch_pair_items
-        set pair [role_strip $cell $latch_pair_devices $x0 $y0 $items]
-        set clock_x0 [expr {[dict get $pair right] + [rule_nm difftap.3]}]
         set clock_items [latch_clock_items $clock_groups $tail_groups]
-        set clock [role_strip $cell $latch_clock_devices $clock_x0 $y0 $clock_items]
+        if {$mirror} {
+            set items [lreverse $items]
+            set clock_items [lreverse $clock_items]
+            set clock [role_strip $cell $latch_clock_devices $x0 $y0 $clock_items]
+            set pair_x0 [expr {[dict get $clock right] + [rule_nm difftap.3]}]
+            set pair [role_strip $cell $latch_pair_devices $pair_x0 $y0 $items]
+            set right [dict get $pair right]
+        } else {
+            set pair [role_strip $cell $latch_pair_devices $x0 $y0 $items]
+            set clock_x0 [expr {[dict get $pair right] + [rule_nm difftap.3]}]
+            set clock [role_strip $cell $latch_clock_devices $clock_x0 $y0 $clock_items]
+            set right [dict get $clock right]
+        }
         set top [dict get $pair top]
         set column [dict get $pair column]
         set gate [dict get $pair gate]
@@ -102,7 +165,12 @@ namespace eval slice {
         }
         set g_qn [dict get $gate [strip_where $items Q_N 1]]
         set g_q  [dict get $gate [strip_where $items Q 1]]
+
+        # Q_N columns from the outer end of the pair strip inwards
         set qn_columns [strip_where $items Q_N 0]
+        if {$mirror} {
+            set qn_columns [lreverse $qn_columns]
+        }
         set q_column [strip_where $items Q 0]
 
         # input gates above the strip
@@ -158,17 +226,25 @@ namespace eval slice {
         # loads: Q_N's drain down onto the first column, Q's onto Q's hold
         # gate contact
         lassign [latch_load_sides $load] qn_side q_side
+        set qn_side [mirror_side $qn_side $mirror]
+        set q_side [mirror_side $q_side $mirror]
         set qn_x [dict get $column [lindex $qn_columns 0]]
         set drain [load_pfet $load [load_origin $load $qn_side $qn_x] $qn_side]
         column_to $pair [lindex $qn_columns 0] [dict get $drain bottom]
         set drain [load_pfet $load [load_origin $load $q_side $g_q] $q_side]
         vwire li $q_y [dict get $drain bottom] $g_q $li_w
+        set wells {}
+        foreach side [list $qn_side $q_side] x [list $qn_x $g_q] {
+            lassign [load_reach $load $side] reach_left reach_right
+            lappend wells [list [expr {$x - $reach_left}] [expr {$x + $reach_right}]]
+        }
 
-        return [dict create right [dict get $clock right] \
+        set q_x [dict get $column $q_column]
+        return [dict create left $x0 right $right \
             terminal [dict create D [list $at(D) $in_y] D_N [list $at(D_N) $in_y] \
-                Q [list $g_q $q_y] Q_N [list $qn_x $q_y]] \
-            output [dict create Q [dict get $column $q_column] Q_N [dict get $column [lindex $qn_columns end]]] \
-            clock $rows]
+                Q [list $q_x $q_y] Q_N [list $qn_x $q_y]] \
+            output [dict create Q $q_x Q_N [dict get $column [lindex $qn_columns end]]] \
+            clock $rows wells $wells]
     }
 
     # x0 of a load whose drain column stands at x

@@ -464,15 +464,48 @@ def test_clock_strip_refuses_no_or_garbled_groups(groups):
     assert "whole number of at least one group" in refused(f"slice::latch_clock_items {groups}")
 
 
-# the strips hold every finger of each drive's sizes
-@pytest.mark.parametrize("cell, nmos, pmos", [("stscl_latch", 22, 2), ("stscl_div2", 22, 2)])
-def test_latch_body_paints_every_finger(cell, nmos, pmos):
-    shapes = painted(f"slice::latch_body {cell} [slice::latch_x0 {cell} 640 500]")
+# the strips hold every finger of each drive's sizes, mirrored or not
+@pytest.mark.parametrize("cell, nmos, pmos, mirror", [("stscl_latch", 22, 2, 0), ("stscl_div2", 22, 2, 0),
+                                                      ("stscl_div2", 22, 2, 1)])
+def test_latch_body_paints_every_finger(cell, nmos, pmos, mirror):
+    shapes = painted(f"slice::latch_body {cell} [slice::latch_x0 {cell} 640 500 {mirror}] {mirror}")
     assert sum(1 for shape in shapes if shape[0] == "nfetlvt") == nmos
     assert sum(1 for shape in shapes if shape[0] == "pfet") == pmos
     wells = sorted(shape for shape in shapes if shape[0] == "nwell")
     assert len(wells) == 2
     assert wells[1][1] - wells[0][3] >= 1270
+
+
+# a mirrored body is the plain one reflected about the body's centre line
+def test_mirrored_body_reflects_the_plain_one():
+    x0 = 10000
+    plain = painted(f"slice::latch_body stscl_div2 {x0}")
+    mirrored = painted(f"slice::latch_body stscl_div2 {x0} 1")
+    ends = [shape[3] for shape in plain if shape[0] == "ndiff"]
+    axis = x0 + max(ends)
+    for layer in ("ndiff", "nfetlvt", "pdiff", "pfet", "nwell", "nsd"):
+        reflected = sorted((layer, axis - x2, y1, axis - x1, y2) for name, x1, y1, x2, y2 in plain if name == layer)
+        assert sorted(shape for shape in mirrored if shape[0] == layer) == reflected, layer
+
+
+# the wells that latch_wells reckons are those that the body paints
+@pytest.mark.parametrize("mirror", [0, 1])
+def test_latch_wells_are_the_painted_wells(mirror):
+    x0 = 10000
+    result = accepted(CAPTURE + f"dict get [slice::latch_body stscl_div2 {x0} {mirror}] wells")
+    shapes = painted(f"slice::latch_body stscl_div2 {x0} {mirror}")
+    wells = [(x1, x2) for name, x1, y1, x2, y2 in shapes if name == "nwell"]
+    returned = [tuple(map(int, pair.split())) for pair in result.strip("{}").split("} {")]
+    reckoned = [tuple(int(value) + x0 for value in pair.split())
+                for pair in accepted(f"slice::latch_wells stscl_div2 {mirror}").strip("{}").split("} {")]
+    assert returned == reckoned
+    assert sorted(wells) == sorted(reckoned)
+
+
+@pytest.mark.parametrize("mirror", ["2", "-1", "yes", "{}"])
+def test_latch_body_refuses_a_garbled_mirror(mirror):
+    assert "mirrored (1) or not (0)" in refused(f"slice::latch_body stscl_div2 10000 {mirror}")
+    assert "mirrored (1) or not (0)" in refused(f"slice::latch_wells stscl_div2 {mirror}")
 
 
 # a clock count one finger short of whole groups stops the body before it paints
@@ -483,12 +516,13 @@ def test_latch_body_refuses_a_clock_finger_short():
 
 
 # both load wells keep the margin asked for from the left edge, and no more
-@pytest.mark.parametrize("cell, margin", [("stscl_latch", 640), ("stscl_div2", 1460)])
-def test_latch_x0_keeps_the_well_margin(cell, margin):
-    x0 = int(accepted(f"slice::latch_x0 {cell} {margin} 500"))
-    shapes = painted(f"slice::latch_body {cell} {x0}")
+@pytest.mark.parametrize("cell, margin, mirror", [("stscl_latch", 640, 0), ("stscl_div2", 1460, 0),
+                                                  ("stscl_div2", 18000, 1)])
+def test_latch_x0_keeps_the_well_margin(cell, margin, mirror):
+    x0 = int(accepted(f"slice::latch_x0 {cell} {margin} 500 {mirror}"))
+    shapes = painted(f"slice::latch_body {cell} {x0} {mirror}")
     assert min(shape[1] for shape in shapes if shape[0] == "nwell") == margin
-    shapes = painted(f"slice::latch_body {cell} {x0 - 5}")
+    shapes = painted(f"slice::latch_body {cell} {x0 - 5} {mirror}")
     assert min(shape[1] for shape in shapes if shape[0] == "nwell") == margin - 5
 
 
@@ -539,21 +573,38 @@ def test_top_pin_sits_on_a_site_centre_line():
 
 # ---- divider nets and lanes ---------------------------------------------------
 
-def test_lane_heights_up_to_the_vp_track():
-    assert accepted("slice::lane_y 0") == "6600"
-    assert accepted("slice::lane_y 5") == "9400"
-    assert accepted("slice::lane_y 9") == "11640"
-    assert "within met2.2 of the VP track" in refused("slice::lane_y 10")
+def test_lane_heights_of_the_table():
+    heights = accepted("slice::lane_heights $slice::div2_lanes").split()
+    assert dict(zip(heights[::2], map(int, heights[1::2]))) == {
+        "M": 5775, "Q_N": 6335, "M_N": 6895, "Q": 7735, "CLK": 10500, "CLK_N": 11600}
 
 
-@pytest.mark.parametrize("index", ["-1", "two", "1.5", ""])
-def test_lane_refuses_a_garbled_index(index):
-    assert "whole number" in refused(f"slice::lane_y {{{index}}}")
+# the lowest and highest centres, and the least pitch, just either side
+def test_lane_heights_keep_the_tracks_and_the_pitch():
+    assert accepted("slice::lane_heights {{A 3.93} {B 11.86}}") == "A 3930 B 11860"
+    assert "within met2.2 of the chain high track" in refused("slice::lane_heights {{A 3.925}}")
+    assert "within met2.2 of the VP track" in refused("slice::lane_heights {{A 11.865}}")
+    assert accepted("slice::lane_heights {{A 6} {B 6.42}}") == "A 6000 B 6420"
+    assert "less than 0.42 um above the lane below it" in refused("slice::lane_heights {{A 6} {B 6.415}}")
+    assert "less than 0.42 um above the lane below it" in refused("slice::lane_heights {{A 7} {B 6}}")
+
+
+@pytest.mark.parametrize("table, message", [
+    ("{}", "the divider has no lanes"),
+    ("{{A}}", "a lane is {net height}"),
+    ("{{A 6 um}}", "a lane is {net height}"),
+    ("{{A six}}", "must be a number"),
+    ("{{A -6}}", "must be positive"),
+    ("{{A 6.002}}", "grid"),
+    ("{{A 6} {A 7}}", "a net has two lanes: A"),
+])
+def test_lane_heights_refuse_a_garbled_table(table, message):
+    assert message in refused(f"slice::lane_heights {table}")
 
 
 def div2_nets(latches=None, lanes=None, ports=None):
     latches = latches or "$slice::div2_latches"
-    lanes = lanes or "$slice::div2_lanes"
+    lanes = lanes or "[dict keys [slice::lane_heights $slice::div2_lanes]]"
     ports = ports or "$slice::div2_ports"
     return f"slice::div2_nets {latches} {lanes} {ports}"
 
@@ -573,6 +624,9 @@ def test_div2_nets_take_each_fault(master):
     assert len(accepted(div2_nets(latches=table)).split("} {")) == 12
 
 
+SLAVE = "{slave {M M_N} {CLK CLK_N} {Q Q_N}}"
+
+
 @pytest.mark.parametrize("table, message", [
     ("{{master {Q_N Q} {CLK_N CLK}}}", "a latch entry is"),
     ("{{master {Q_N Q} {CLK_N CLK} {M M_N}} {master {M M_N} {CLK CLK_N} {Q Q_N}}}", "two latches are named master"),
@@ -580,6 +634,9 @@ def test_div2_nets_take_each_fault(master):
     ("{{master {Q_N Q} {CLK_N CLK} {M M_X}} {slave {M M_N} {CLK CLK_N} {Q Q_N}}}", "net M_X of latch master has no lane"),
     ("{{master {Q_N Q} {CLK_N CLK} {M M_N}} {slave {M M_N} {CLK CLK_N} {Q}}}", "two different nets"),
     ("{}", "the divider has no latches"),
+    (f"{{{SLAVE}}}", "the divider faces two latch bodies, not 1"),
+    (f"{{{{master {{Q_N Q}} {{CLK_N CLK}} {{M M_N}}}} {SLAVE} {{third {{M M_N}} {{CLK CLK_N}} {{Q Q_N}}}}}}",
+     "the divider faces two latch bodies, not 3"),
 ])
 def test_div2_nets_refuse_a_garbled_table(table, message):
     assert message in refused(div2_nets(latches=table))
@@ -590,14 +647,61 @@ def test_div2_nets_refuse_a_lane_that_joins_one_point():
     assert "a net has two lanes" in refused(div2_nets(lanes="{CLK CLK_N Q Q_N M M_N M}"))
 
 
-@pytest.mark.parametrize("port", ["{CLK chain_mid left}", "{CLK chain_hi top}", "{CLK chain_hi}", "{X chain_hi left}"])
+PORTS = "{CLK_N chain_lo left lane} {Q chain_hi right lane} {Q_N chain_lo right column}"
+
+
+@pytest.mark.parametrize("port", ["{CLK chain_mid left lane}", "{CLK chain_hi top lane}", "{CLK chain_hi left}",
+                                  "{X chain_hi left lane}", "{CLK chain_hi left riser}",
+                                  "{CLK chain_hi left lane 1}"])
 def test_div2_nets_refuse_a_garbled_port(port):
-    ports = f"{{{port} {{CLK_N chain_lo left}} {{Q chain_hi right}} {{Q_N chain_lo right}}}}"
-    assert "a port is {net chain_hi|chain_lo left|right}" in refused(div2_nets(ports=ports))
+    message = refused(div2_nets(ports=f"{{{port} {PORTS}}}"))
+    assert "a port is {net chain_hi|chain_lo left|right lane|column}" in message
+
+
+# a column piece runs from the right edge to the output column of its driver
+@pytest.mark.parametrize("port", ["{CLK chain_hi left column}", "{CLK chain_hi right column}"])
+def test_div2_nets_refuse_a_column_port_off_an_output(port):
+    message = refused(div2_nets(ports=f"{{{port} {PORTS}}}"))
+    assert "port CLK is a column piece, which needs the right edge and a net that a latch drives" in message
+
+
+# two drops of different nets stand a pitch apart, drops of one net may meet
+def test_drops_keep_their_pitch():
+    assert accepted("slice::check_drops {A {{1000 5435 li}} B {{1415 5775 li}}}") == "415"
+    message = refused("slice::check_drops {A {{1000 5435 li}} B {{1410 5775 li}}}")
+    assert message == "drops of A and B stand 410 nm apart, under the 415 nm pitch"
+    accepted("slice::check_drops {A {{1000 5435 li} {1100 5775 li}} B {{1515 5775 li}}}")
 
 
 def test_lane_net_refuses_a_point_of_no_kind():
     assert "no drop from a point of kind 'm3'" in refused("slice::lane_net 6600 {{1000 5435 m3}}")
+
+
+# drops rise to their lane, and a point at the lane's height takes no wire
+def test_lane_net_drops_only_rise():
+    assert "would fall to its lane" in refused(CAPTURE + "slice::lane_net 5775 {{1000 6335 li} {3000 5435 li}}")
+    shapes = painted("slice::lane_net 5775 {{1000 5775 li} {3000 5435 li}}")
+    wires = [shape for shape in shapes if shape[0] == "m1" and (shape[2], shape[4]) == (5435, 5775)]
+    assert [(x1, x2) for _, x1, y1, x2, y2 in wires] == [(2885, 3115)]
+    pads = [shape for shape in shapes if shape[0] == "m1" and shape[1] < 1000 < shape[3]]
+    assert pads and max(y2 - y1 for _, x1, y1, x2, y2 in pads) <= 370
+    lanes = [shape for shape in shapes if shape[0] == "m2" and shape[4] - shape[2] == 280]
+    assert lanes == [("m2", 840, 5635, 3160, 5915)]
+
+
+def test_nearest_gate_of_a_row():
+    assert accepted("slice::nearest_gate {1000 1880 2760} 2500") == "2760"
+    assert accepted("slice::nearest_gate {1000 1880 2760} -40") == "1000"
+    assert "a clock row has no gates" in refused("slice::nearest_gate {} 2500")
+
+
+# the plain body beside a mirrored one: its load well nwell.2a from the other
+def test_facing_body_keeps_nwell_2a():
+    shapes = painted("set master [slice::latch_body stscl_div2 1460 1]; "
+                     "slice::latch_body stscl_div2 [slice::facing_x0 stscl_div2 $master]")
+    wells = sorted((x1, x2) for name, x1, y1, x2, y2 in shapes if name == "nwell")
+    gaps = [right[0] - left[1] for left, right in zip(wells, wells[1:])]
+    assert min(gaps) == 1270
 
 
 # ---- whole slices, with Magic's own commands stubbed --------------------------
@@ -614,7 +718,7 @@ def slice_run(cell, before=""):
 
 @pytest.mark.parametrize("cell, width, ports", [
     ("stscl_latch", 21620, "D D_N CLK CLK_N Q Q_N VN VP VDD VSS"),
-    ("stscl_div2", 44160, "CLK CLK_N Q Q_N VN VP VDD VSS"),
+    ("stscl_div2", 44620, "CLK CLK_N Q Q_N VN VP VDD VSS"),
 ])
 def test_slice_width_and_ports(cell, width, ports):
     drawn, count, names = slice_run(cell)
@@ -638,5 +742,30 @@ def test_div2_fault_changes_only_drops_and_lanes(master):
 
 
 def test_div2_refuses_a_lane_past_the_vp_track():
-    message = refused(STUBS + "set slice::lane_low 9600; slice::stscl_div2")
+    message = refused(STUBS + "lset slice::div2_lanes end {CLK_N 11.865}; slice::stscl_div2")
     assert "within met2.2 of the VP track" in message
+
+
+def test_div2_refuses_a_lane_below_a_point():
+    message = refused(STUBS + "lset slice::div2_lanes 0 {M 5.6}; slice::stscl_div2")
+    assert "would fall to its lane" in message
+
+
+# metal2 of the divider at one lane's height, as {x1 x2}
+def div2_metal2(y, before=""):
+    rows = accepted(STUBS + before + "slice::stscl_div2; set slice::shapes").strip("{}").split("} {")
+    shapes = [(row.split()[0], *map(int, row.split()[1:])) for row in rows]
+    return sorted((x1, x2) for layer, x1, y1, x2, y2 in shapes if layer == "m2" and y1 == y - 140 and y2 == y + 140)
+
+
+# The pair strips face each other, so the joins of M, M_N and the feedback
+# are a few um long; Q runs on to the riser at the right edge, and Q_N
+# leaves on its chain piece from the slave's output column.
+def test_div2_joins_stay_between_the_pair_strips():
+    for y in (5775, 6335, 6895):
+        (x1, x2), = div2_metal2(y)
+        assert x2 - x1 < 5000
+    (x1, x2), = div2_metal2(7735)
+    assert x2 - x1 < 25000 and x2 > 43000
+    pieces = div2_metal2(2810)
+    assert pieces[-1][1] == 44620 and 26000 < pieces[-1][0] < 28000

@@ -13,6 +13,8 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "analysis"))
+sys.path.insert(0, os.path.join(ROOT, "char"))
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 CELL      = "stscl_div2"
@@ -42,6 +44,7 @@ TOLERANCE = 0.02
 HYSTERESIS = 0.25
 
 PROBES    = ("v(clk)", "v(clk_n)", "v(q)", "v(q_n)")
+NAMES     = ("clk", "clk_n", "q", "q_n")
 
 DECK = """* stscl_div2 clocked at {khz:.6g} kHz, {corner}
 * ---------------------------------------------------------------------------
@@ -158,19 +161,13 @@ def deck(setup, fixture, khz):
 #  Waveform and periods
 # ---------------------------------------------------------------------------
 
+# time and Q - Q_N of a run
 def read_wave(path):
-    if not os.path.isfile(path):
-        raise Div2Error(f"no waveform {path}: the ngspice run wrote nothing")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise Div2Error(f"unreadable waveform {path}: {error}")
-    if data.shape[0] < 3 or data.shape[1] != len(PROBES) + 1:
-        raise Div2Error(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                        f"not {len(PROBES) + 1} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise Div2Error(f"{path}: a value is not finite or time does not rise")
-    return data[:, 0], data[:, 3] - data[:, 4]
+        wave = measure.read_wave(path, NAMES)
+    except measure.MeasureError as error:
+        raise Div2Error(str(error))
+    return wave["time"], wave["q"] - wave["q_n"]
 
 
 # Rising output edges: the zero of Q - Q_N on each pass from below -h to

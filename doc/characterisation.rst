@@ -170,9 +170,9 @@ that the start key of ``signoff/stscl.toml`` gives the transistors). Edge arcs b
 paths such as ``(posedge CLK => (Q : D))``, and setup and hold a ``$setuphold`` check with the
 larger of the rise and fall values.
 
-The figures below are the middle grid point (4 us, 10 fF) of the Liberty files that
-``char/characterise.py`` wrote for the commit that adds the mirrored master of ``stscl_div2``,
-and that the ``.ci/run`` of a clean clone of that commit rebuilt, in ns unless stated.
+The figures below are the middle grid point (4 us, 10 fF) of the Liberty files committed at
+``f04b56b``, which ``char/characterise.py`` wrote and the ``.ci/run`` of a clean clone of that
+commit rebuilt within the 1% of ``rebuilt``, in ns unless stated.
 
 .. list-table::
    :header-rows: 1

@@ -516,7 +516,8 @@ figures cannot be reproduced from it.
        schematic (the same command with ``--schematic``). Its lanes added 12.6 and 13.1 fF of
        wiring to Q and Q_N and 8.2 and 8.4 fF to M and M_N. With the master mirrored so that
        both pair strips face each other, the wiring fell to 6.8, 7.2, 4.4 and 5.4 fF and the
-       figures rose to 52.7 kHz at ss 0.3 V and 56.2 to 65.4 kHz elsewhere. With every
+       figures rose to 52.7 kHz at ss 0.3 V and 56.2 to 65.4 kHz elsewhere (commit ``f04b56b``,
+       the same command and its ``.ci/run``). With every
        extracted capacitor removed from the netlist the cell still stops at 65.4 kHz at ss
        0.3 V, and with the drawn junction areas removed as well it reaches 79.5 kHz (scratch
        copies of the netlist run through ``benches/div2.py``).
@@ -552,9 +553,9 @@ figures cannot be reproduced from it.
        energy in one period of a 32.768 kHz clock (0.80 nW at tt, from the Liberty leakage).
    * - SQ-6
      - The clock pins of ``stscl_div2`` carry 110 to 115 fF, the gates of one 24/0.6 clock device
-       in each latch (Liberty of the ``.ci/run`` of the commit that adds this case). In the
-       macro a divider's Q drives the next divider's clock, so that net sees about 200 MOhm
-       times 120 fF, some 24 us, against a period of 61 us at the second stage.
+       in each latch (the Liberty committed at ``f04b56b``). In the macro a divider's Q drives
+       the next divider's clock, so that net sees about 200 MOhm times 120 fF, some 24 us,
+       against a period of 61 us at the second stage.
      - serious
      - Open, for the macro's issue, whose ratio bench is to judge it. A buffer of higher drive
        between stages, or clock devices scaled with the tail, are the candidates.

@@ -389,9 +389,8 @@ metal4 and metal5 over the extent of the capacitors and their stacks in ``stscl_
 ================
 
 The sizes below are those of ``build/lef/*.lef`` from the build of section 9: the first three
-at commit ``64bc8c8``, ``stscl_latch`` on the working tree over commit ``9217687``, and
-``stscl_div2`` from ``make layout`` on the working tree over commit ``0e8402c``. That last build
-gave the other four abstracts byte for byte as committed.
+at commit ``64bc8c8``, ``stscl_latch`` at commit ``e39cac3`` and ``stscl_div2`` at commit
+``f04b56b``. The build of ``f04b56b`` gave the other four abstracts byte for byte as committed.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +486,7 @@ pins of ``stscl_latch``). The wiring capacitance of the pex netlists that sign-o
 
 The sums of the capacitors on each net of ``build/extracted/stscl_div2.spice`` (``signoff extract
 signoff/stscl.toml stscl_div2``) are given below, before the bodies faced each other (the
-extraction in ``build/`` at commit ``0e8402c``) and after (the working tree over ``0e8402c``).
+tree of commit ``0e8402c``) and after (the tree of commit ``f04b56b``).
 A capacitor between two of the nets counts on both.
 
 .. list-table::
@@ -530,8 +529,8 @@ each is the load's n-well to the substrate (120 aF/um2 over 1.08 x 6.04 um). Q_N
 0.7 fF more than Q and M, for the second Q_N column and its metal1 run.
 
 The highest clock that the divider divides (``signoff sim signoff/stscl.toml div2``, extracted
-netlists, seed 1) is given below in kHz, before (the run in ``build/`` at commit ``0e8402c``, the
-figures of design review SQ-2) and after (the working tree over ``0e8402c``).
+netlists, seed 1) is given below in kHz, before (the tree of commit ``0e8402c``, the figures of
+design review SQ-2) and after (the tree of commit ``f04b56b``).
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +597,7 @@ faults are such exchanges, each a one-line patch of the schematic and of the lat
 ``tests/faults/latch_clock_swap.patch`` (the master's CLK and CLK_N) and
 ``tests/faults/div2_feedback_reversed.patch`` (the master fed Q, not Q_N). The table's lines are
 those of commit ``0e8402c``, so both patches stand as they were. Each was applied with
-``patch -p1`` to a copy of the working tree over ``0e8402c``, whose layout and extraction were
+``patch -p1`` to a copy of the tree that became commit ``f04b56b``, whose layout and extraction were
 rebuilt with ``make layout`` and ``signoff extract signoff/stscl.toml stscl_latch stscl_div2``;
 there ``signoff run signoff/stscl.toml --only lvs`` and ``--only drc`` passed with the fault. In
 the copy of ``div2_feedback_reversed``, with the table's line taken back and the schematic left

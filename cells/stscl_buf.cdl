@@ -9,7 +9,7 @@
 XMPA  Y_N  A    NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
 XMPB  Y    A_N  NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
 
-* always-on stack device, the latch clock device's twin
+* always-on stack device, as in the replicas of stscl_bias
 XMST  NS   VDD  NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
 
 * tail

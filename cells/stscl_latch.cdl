@@ -13,9 +13,10 @@ XMDB  Q    D_N  NS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
 XMHA  Q_N  Q    NH   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
 XMHB  Q    Q_N  NH   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
 
-* clock pair
-XMCA  NS   CLK    NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
-XMCB  NH   CLK_N  NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6
+* clock pair; the hold side is twice as wide, so that at the crossing of a
+* slow clock two thirds of the tail stay in the hold pair
+XMCA  NS   CLK    NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.6
+XMCB  NH   CLK_N  NT   VSS  sky130_fd_pr__nfet_01v8_lvt  W=8 L=0.6
 
 * tail
 XMTL  NT   VN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=24 L=0.6

@@ -346,16 +346,22 @@ def grid_run(settings, cell, run, slew, load):
 
 
 # The two windows of a grid run, each holding one edge of its related pin,
-# and the windows of their energies: a divider's clock periods.
+# and the windows of their energies. A clock edge's energy is that of the
+# whole clock period in which the output moves: the latch's clock pins are
+# unequal, so its opening and closing edges move charge of opposite signs
+# through the supply, and a window of the opening edge alone would count
+# that charge on both of its arcs.
 def grid_windows(wave, cell, run, cuts):
     end = wave["time"][-1] + 1
     if run == "data":
         spans = ((0.0, cuts[0]), (cuts[0], end))
+        energy = spans
     elif cell["kind"] == "latch":
         spans = ((cuts[0], cuts[1]), (cuts[2], end))
+        energy = ((0.0, cuts[3]), (cuts[3], end))
     else:
         spans = ((cuts[0], cuts[1]), (cuts[2], cuts[3]))
-    energy = ((cuts[0], cuts[2]), (cuts[2], end)) if cell["kind"] == "divider" else spans
+        energy = ((cuts[0], cuts[2]), (cuts[2], end))
     return ([sequential.window(wave, begin, stop) for begin, stop in spans],
             [sequential.window(wave, begin, stop) for begin, stop in energy])
 
@@ -504,7 +510,7 @@ def characterise(config_path, out, lib_dir, workers, only=None):
             for part, period in zip(timed, spent):
                 edge = sequential.measure_edge(part, source, cell_set["levels"], corner["vdd"],
                                                cell["outputs"], charged)
-                if cell["kind"] == "divider":
+                if run != "data":
                     edge["energy"] = sequential.segmented_energy(
                         period, source, cell_set["levels"], corner["vdd"], sequential.ramp_of(SLEWS[i]))
                 edges.append(edge)

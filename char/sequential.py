@@ -165,12 +165,15 @@ def data_plan(levels, slew, load):
 
 
 # Latch, clock to output: clock down, data changed while holding, clock up
-# (the output follows), then the same with the data back.
+# (the output follows), then the same with the data back. The first edge
+# waits a short span, whose settled current is the first period's baseline,
+# and the two periods' energies part two ramps before the second closing
+# edge.
 def latch_clock_plan(levels, slew, load):
     low, high = levels
     ramp, tau = ramp_of(slew), time_constant(load)
     settle, short = SETTLE * tau, SHORT * tau
-    first_down = ramp
+    first_down = ramp + short
     data_up = first_down + 2 * ramp
     first_up = data_up + ramp + short
     second_down = first_up + ramp + settle
@@ -180,7 +183,7 @@ def latch_clock_plan(levels, slew, load):
     pairs = {"clock": pwl(high, {first_down: low, first_up: high, second_down: low,
                                  second_up: high}, ramp),
              "data": pwl(low, {data_up: high, data_down: low}, ramp)}
-    cuts = (data_up + ramp, second_down - ramp, data_down + ramp)
+    cuts = (data_up + ramp, second_down - ramp, data_down + ramp, second_down - 2 * ramp)
     return pairs, cuts, stop
 
 

@@ -9,8 +9,8 @@ namespace eval slice {
     # MNS and MPS, MNT and MPT, MPL; the upper pieces are cap_mim_m3_2 over
     # the cap_mim_m3_1 pieces of the same capacitor. In stscl_latch, and in
     # each latch of stscl_div2 (two instances of stscl_latch), pair, hold,
-    # clock, tail and load are XMDA and XMDB, XMHA and XMHB, XMCA and XMCB,
-    # XMTL, XMLA and XMLB.
+    # track_clock, hold_clock, tail and load are XMDA and XMDB, XMHA and
+    # XMHB, XMCA, XMCB, XMTL, XMLA and XMLB.
     variable sizes [dict create \
         stscl_buf [dict create \
             pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
@@ -48,11 +48,12 @@ namespace eval slice {
             cap_cp        {model cap_mim_m3_1  w 2.035   l 12.3} \
         ] \
         stscl_latch [dict create \
-            pair    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
-            hold    {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
-            clock   {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
-            tail    {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
-            load    {type pfet_01v8      w 5   l 0.15  nf 1} \
+            pair        {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            hold        {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            track_clock {type nfet_01v8_lvt  w 4   l 0.6   nf 1} \
+            hold_clock  {type nfet_01v8_lvt  w 8   l 0.6   nf 2} \
+            tail        {type nfet_01v8_lvt  w 24  l 0.6   nf 6} \
+            load        {type pfet_01v8      w 5   l 0.15  nf 1} \
         ] \
     ]
 
@@ -106,17 +107,18 @@ namespace eval slice {
     }
 
     # One finger size for the two strips of a latch: the pair strip holds one
-    # finger of each pair and hold device, the clock strip the clock and tail
-    # fingers in groups of two, which share a column between them. A load is
-    # one finger, or two that share a drain.
+    # finger of each pair and hold device, the clock strip the tail fingers
+    # in groups of two, which share a column between them, with the track
+    # and hold clock fingers on either side. A load is one finger, or two
+    # that share a drain.
     proc latch_size {cell} {
         set first [size $cell pair]
         set parts [dict create]
-        foreach role {hold clock tail} {
+        foreach role {hold track_clock hold_clock tail} {
             set part [size $cell $role]
             foreach key {type finger l} {
                 if {[dict get $part $key] ne [dict get $first $key]} {
-                    error "the strips of $cell need one finger size for pair, hold, clock and tail"
+                    error "the strips of $cell need one finger size for pair, hold, clocks and tail"
                 }
             }
             dict set parts $role $part
@@ -126,18 +128,16 @@ namespace eval slice {
                 error "the pair strip of $cell holds one finger of each $role device, not [dict get $part nf]"
             }
         }
-        foreach role {clock tail} {
-            set nf [dict get $parts $role nf]
-            if {$nf % 2} {
-                error "the clock strip of $cell holds $role fingers in groups of two, not $nf in all"
-            }
+        set nf [dict get $parts tail nf]
+        if {$nf % 2} {
+            error "the clock strip of $cell holds tail fingers in groups of two, not $nf in all"
         }
         set load [size $cell load]
         if {[dict get $load nf] ni {1 2}} {
             error "a load of $cell is one finger or two that share a drain, not [dict get $load nf]"
         }
         return [dict create type [dict get $first type] finger [dict get $first finger] l [dict get $first l] \
-            clock_groups [expr {[dict get $parts clock nf] / 2}] tail_groups [expr {[dict get $parts tail nf] / 2}] \
-            load $load]
+            track_fingers [dict get $parts track_clock nf] hold_fingers [dict get $parts hold_clock nf] \
+            tail_groups [expr {$nf / 2}] load $load]
     }
 }

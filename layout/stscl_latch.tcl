@@ -13,21 +13,26 @@ namespace eval slice {
     #   Q_N | D | NS | D_N | Q | Q_N | NH | Q | Q_N
     variable latch_pair_items {Q_N D NS D_N Q Q_N NH Q Q_N}
     variable latch_pair_devices {{pair D Q_N NS} {pair D_N Q NS} {hold Q Q_N NH} {hold Q_N Q NH}}
-    variable latch_clock_devices {{clock CLK NS NT} {clock CLK_N NH NT} {tail VN NT VSS}}
+    variable latch_clock_devices {{track_clock CLK NS NT} {hold_clock CLK_N NH NT} {tail VN NT VSS}}
 
-    # Items of the clock strip: the CLK fingers, the tail fingers and the
-    # CLK_N fingers in groups of two, every group ending on an NT column
-    #   NT | (CLK NS CLK NT) | (VN VSS VN NT) | (CLK_N NH CLK_N NT)
-    proc latch_clock_items {clock_groups tail_groups} {
-        foreach count [list $clock_groups $tail_groups] {
+    # Items of the clock strip: the CLK fingers, the tail fingers in groups
+    # of two and the CLK_N fingers, every group ending on an NT column. An
+    # odd count of clock fingers puts the lone finger at the strip's end,
+    # whose outer column is then NS or NH.
+    #   NS | CLK | NT | (VN VSS VN NT) | (CLK_N NH CLK_N NT)
+    proc latch_clock_items {track_fingers tail_groups hold_fingers} {
+        foreach count [list $track_fingers $tail_groups $hold_fingers] {
             if {![string is integer -strict $count] || $count < 1} {
-                error "a clock strip needs a whole number of at least one group, not '$count'"
+                error "a clock strip needs a whole number of at least one finger or group, not '$count'"
             }
         }
-        set items NT
-        for {set n 0} {$n < $clock_groups} {incr n} { lappend items CLK NS CLK NT }
+        set items [expr {$track_fingers % 2 ? {NS CLK NT} : {NT}}]
+        for {set n 0} {$n < $track_fingers / 2} {incr n} { lappend items CLK NS CLK NT }
         for {set n 0} {$n < $tail_groups} {incr n} { lappend items VN VSS VN NT }
-        for {set n 0} {$n < $clock_groups} {incr n} { lappend items CLK_N NH CLK_N NT }
+        for {set n 0} {$n < $hold_fingers / 2} {incr n} { lappend items CLK_N NH CLK_N NT }
+        if {$hold_fingers % 2} {
+            lappend items CLK_N NH
+        }
         return $items
     }
 
@@ -77,7 +82,8 @@ namespace eval slice {
         set pair_x0 0
         if {$mirror} {
             set items [lreverse $items]
-            set clock_items [latch_clock_items [dict get $plan clock_groups] [dict get $plan tail_groups]]
+            set clock_items [latch_clock_items [dict get $plan track_fingers] [dict get $plan tail_groups] \
+                [dict get $plan hold_fingers]]
             set pair_x0 [expr {[strip_length [expr {[llength $clock_items] / 2}] $l] + [rule_nm difftap.3]}]
         }
         set qn_columns [strip_where $items Q_N 0]
@@ -143,7 +149,7 @@ namespace eval slice {
 
         # strips, diffusion spacing apart
         set items $latch_pair_items
-        set clock_items [latch_clock_items $clock_groups $tail_groups]
+        set clock_items [latch_clock_items $track_fingers $tail_groups $hold_fingers]
         if {$mirror} {
             set items [lreverse $items]
             set clock_items [lreverse $clock_items]
@@ -278,12 +284,18 @@ namespace eval slice {
         return $low
     }
 
-    # the site centre line nearest the middle of xs, within them
-    proc centre_line {xs} {
+    # the site centre line nearest the middle of xs
+    proc nearest_line {xs} {
         set site [frame site]
         set xs [lsort -integer $xs]
         set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-        set x [expr {$site / 2 + int(round(($middle - $site / 2.0) / $site)) * $site}]
+        return [expr {$site / 2 + int(round(($middle - $site / 2.0) / $site)) * $site}]
+    }
+
+    # the site centre line nearest the middle of xs, within them
+    proc centre_line {xs} {
+        set xs [lsort -integer $xs]
+        set x [nearest_line $xs]
         if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
             error "no site centre line between [lindex $xs 0] and [lindex $xs end] nm"
         }
@@ -326,11 +338,17 @@ namespace eval slice {
             set start($net) [expr {$x - $via_half}]
         }
 
-        # clocks: a metal1 riser from the gate row to a pin at the top edge
+        # Clocks: a metal1 riser from the gate row to a pin at the top edge.
+        # A row that spans no site centre line, as the lone CLK gate does,
+        # runs on in li to the nearest one.
         foreach net {CLK CLK_N} {
             set row [dict get $body clock $net]
-            set x [centre_line [dict get $row gates]]
+            set gates [lsort -integer [dict get $row gates]]
+            set x [nearest_line $gates]
             set y [dict get $row y]
+            if {$x < [lindex $gates 0] || $x > [lindex $gates end]} {
+                hwire li [expr {min($x, [lindex $gates 0])}] [expr {max($x, [lindex $gates end])}] $y [rule_nm li.1]
+            }
             set low [top_pin $x]
             set via_y [expr {$low + [lindex [pad_size m2 via1 v] 1] / 2}]
             vias $x $y li m1 v

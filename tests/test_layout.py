@@ -289,10 +289,10 @@ ROLES = {
                    "start_sink": ["XSUK"],
                    "cap_cn": ["XCN1", "XCN2"], "cap_cn_upper": ["XCN3", "XCN4"], "cap_ct": ["XCT1"],
                    "cap_ct_upper": ["XCT2"], "cap_cm": ["XCM1"], "cap_cm_upper": ["XCM2"], "cap_cp": ["XCP"]},
-    "stscl_latch": {"pair": ["XMDA", "XMDB"], "hold": ["XMHA", "XMHB"], "clock": ["XMCA", "XMCB"],
-                    "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
-    "stscl_div2": {"pair": ["XMDA", "XMDB"], "hold": ["XMHA", "XMHB"], "clock": ["XMCA", "XMCB"],
-                   "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
+    "stscl_latch": {"pair": ["XMDA", "XMDB"], "hold": ["XMHA", "XMHB"], "track_clock": ["XMCA"],
+                    "hold_clock": ["XMCB"], "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
+    "stscl_div2": {"pair": ["XMDA", "XMDB"], "hold": ["XMHA", "XMHB"], "track_clock": ["XMCA"],
+                   "hold_clock": ["XMCB"], "tail": ["XMTL"], "load": ["XMLA", "XMLB"]},
 }
 
 # the cell whose devices a cell's sizes describe, where it is not the cell's own
@@ -398,29 +398,39 @@ def test_strip_where_finds_columns_and_gates():
 
 # ---- latch strips and loads -------------------------------------------------
 
-# one finger size for both strips of a latch, and the clock groups of each drive
-@pytest.mark.parametrize("cell, groups, load_nf", [("stscl_latch", "3", "1"), ("stscl_div2", "3", "1")])
-def test_latch_size_of_each_drive(cell, groups, load_nf):
+# one finger size for both strips of a latch, and the fingers and groups of each cell
+@pytest.mark.parametrize("cell, load_nf", [("stscl_latch", "1"), ("stscl_div2", "1")])
+def test_latch_size_of_each_cell(cell, load_nf):
     size = accepted(f"slice::latch_size {cell}").split()
-    plan = dict(zip(size[:10:2], size[1:10:2]))
+    plan = dict(zip(size[:12:2], size[1:12:2]))
     assert plan == {"type": "nfet_01v8_lvt", "finger": "4000", "l": "600",
-                    "clock_groups": groups, "tail_groups": groups}
+                    "track_fingers": "1", "hold_fingers": "2", "tail_groups": "3"}
     assert accepted(f"dict get [slice::latch_size {cell}] load nf") == load_nf
 
 
-@pytest.mark.parametrize("change", ["hold l 0.65", "clock w 24.06", "tail type nfet_01v8", "pair w 4.005"])
+@pytest.mark.parametrize("change", ["hold l 0.65", "track_clock w 4.02", "hold_clock w 8.02",
+                                    "tail type nfet_01v8", "pair w 4.005"])
 def test_latch_size_refuses_unequal_fingers(change):
     role, key, value = change.split()
     message = refused(f"dict set slice::sizes stscl_latch {role} {key} {value}; slice::latch_size stscl_latch")
-    assert message == "the strips of stscl_latch need one finger size for pair, hold, clock and tail"
+    assert message == "the strips of stscl_latch need one finger size for pair, hold, clocks and tail"
 
 
-# an odd clock or tail count is one finger past a whole group
-@pytest.mark.parametrize("role", ["clock", "tail"])
-def test_latch_size_refuses_an_odd_group(role):
-    message = refused(f"dict set slice::sizes stscl_latch {role} w 28; dict set slice::sizes stscl_latch {role} nf 7; "
+# an odd tail count is one finger past a whole group
+def test_latch_size_refuses_an_odd_tail_group():
+    message = refused("dict set slice::sizes stscl_latch tail w 28; dict set slice::sizes stscl_latch tail nf 7; "
                       "slice::latch_size stscl_latch")
-    assert message == f"the clock strip of stscl_latch holds {role} fingers in groups of two, not 7 in all"
+    assert message == "the clock strip of stscl_latch holds tail fingers in groups of two, not 7 in all"
+
+
+# clock devices take any count of fingers, odd ones with a lone finger at an end
+@pytest.mark.parametrize("track, hold", [("1", "2"), ("2", "1"), ("3", "4")])
+def test_latch_size_takes_any_clock_count(track, hold):
+    plan = accepted(f"dict set slice::sizes stscl_latch track_clock {{type nfet_01v8_lvt w {4 * int(track)} l 0.6 nf {track}}}; "
+                    f"dict set slice::sizes stscl_latch hold_clock {{type nfet_01v8_lvt w {4 * int(hold)} l 0.6 nf {hold}}}; "
+                    "slice::latch_size stscl_latch").split()
+    assert dict(zip(plan[:12:2], plan[1:12:2]))["track_fingers"] == track
+    assert dict(zip(plan[:12:2], plan[1:12:2]))["hold_fingers"] == hold
 
 
 def test_latch_size_refuses_a_second_hold_finger():
@@ -439,34 +449,40 @@ def test_latch_size_takes_two_load_fingers_not_three():
 
 @pytest.mark.parametrize("entry, message", [
     ("{type nfet_01v8_lvt w four l 0.6 nf 6}", "nfet_01v8_lvt W must be a number, not 'four'"),
-    ("{w 24 l 0.6 nf 6}", "the clock entry of stscl_latch names no transistor type or MIM model"),
+    ("{w 8 l 0.6 nf 2}", "the hold_clock entry of stscl_latch names no transistor type or MIM model"),
 ])
 def test_latch_size_refuses_a_garbled_entry(entry, message):
-    assert refused(f"dict set slice::sizes stscl_latch clock {entry}; slice::latch_size stscl_latch") == message
+    assert refused(f"dict set slice::sizes stscl_latch hold_clock {entry}; slice::latch_size stscl_latch") == message
 
 
 def test_latch_size_refuses_a_missing_entry():
-    message = refused("dict unset slice::sizes stscl_latch clock; slice::latch_size stscl_latch")
-    assert message == "no size of clock in stscl_latch"
+    message = refused("dict unset slice::sizes stscl_latch track_clock; slice::latch_size stscl_latch")
+    assert message == "no size of track_clock in stscl_latch"
 
 
-def test_clock_strip_holds_each_group():
-    items = accepted("slice::latch_clock_items 1 1").split()
-    assert items == "NT CLK NS CLK NT VN VSS VN NT CLK_N NH CLK_N NT".split()
-    items = accepted("slice::latch_clock_items 6 6").split()
-    assert len(items) == 1 + 3 * 6 * 4
+# every device ends on its own columns, every group on an NT column
+def test_clock_strip_holds_each_finger():
+    items = accepted("slice::latch_clock_items 1 1 2").split()
+    assert items == "NS CLK NT VN VSS VN NT CLK_N NH CLK_N NT".split()
+    items = accepted("slice::latch_clock_items 2 1 1").split()
+    assert items == "NT CLK NS CLK NT VN VSS VN NT CLK_N NH".split()
+    items = accepted("slice::latch_clock_items 3 6 5").split()
+    assert len(items) == 1 + 2 * (3 + 12 + 5)
     gates = items[1::2]
-    assert gates.count("CLK") == gates.count("CLK_N") == gates.count("VN") == 12
+    assert (gates.count("CLK"), gates.count("CLK_N"), gates.count("VN")) == (3, 5, 12)
+    for k in range(1, len(items), 2):
+        ends = {items[k - 1], items[k + 1]}
+        assert ends == {"CLK": {"NS", "NT"}, "CLK_N": {"NH", "NT"}, "VN": {"NT", "VSS"}}[items[k]]
 
 
-@pytest.mark.parametrize("groups", ["0 3", "3 0", "three 3", "3 1.5"])
-def test_clock_strip_refuses_no_or_garbled_groups(groups):
-    assert "whole number of at least one group" in refused(f"slice::latch_clock_items {groups}")
+@pytest.mark.parametrize("counts", ["0 3 2", "1 0 2", "1 3 0", "one 3 2", "1 1.5 2"])
+def test_clock_strip_refuses_no_or_garbled_counts(counts):
+    assert "whole number of at least one finger or group" in refused(f"slice::latch_clock_items {counts}")
 
 
 # the strips hold every finger of each drive's sizes, mirrored or not
-@pytest.mark.parametrize("cell, nmos, pmos, mirror", [("stscl_latch", 22, 2, 0), ("stscl_div2", 22, 2, 0),
-                                                      ("stscl_div2", 22, 2, 1)])
+@pytest.mark.parametrize("cell, nmos, pmos, mirror", [("stscl_latch", 13, 2, 0), ("stscl_div2", 13, 2, 0),
+                                                      ("stscl_div2", 13, 2, 1)])
 def test_latch_body_paints_every_finger(cell, nmos, pmos, mirror):
     shapes = painted(f"slice::latch_body {cell} [slice::latch_x0 {cell} 640 500 {mirror}] {mirror}")
     assert sum(1 for shape in shapes if shape[0] == "nfetlvt") == nmos
@@ -508,9 +524,9 @@ def test_latch_body_refuses_a_garbled_mirror(mirror):
     assert "mirrored (1) or not (0)" in refused(f"slice::latch_wells stscl_div2 {mirror}")
 
 
-# a clock count one finger short of whole groups stops the body before it paints
-def test_latch_body_refuses_a_clock_finger_short():
-    message = refused("dict set slice::sizes stscl_div2 clock w 44; dict set slice::sizes stscl_div2 clock nf 11; "
+# a tail count one finger short of whole groups stops the body before it paints
+def test_latch_body_refuses_a_tail_finger_short():
+    message = refused("dict set slice::sizes stscl_div2 tail w 20; dict set slice::sizes stscl_div2 tail nf 5; "
                       "slice::latch_body stscl_div2 2070")
     assert "groups of two" in message
 
@@ -569,6 +585,21 @@ def test_top_pin_sits_on_a_site_centre_line():
     assert "off the centre lines" in refused(CAPTURE + "slice::top_pin 7595")
     assert accepted("slice::centre_line {5485 9885}") == "7590"
     assert "no site centre line" in refused("slice::centre_line {5485 5500}")
+    assert accepted("slice::nearest_line {5485 5500}") == "5290"
+
+
+# each clock pin of stscl_latch stands on a site centre line, over li that
+# its riser lands on, the lone CLK gate's row among them
+def test_latch_clock_riser_reaches_its_gate():
+    rows = accepted(STUBS + "slice::stscl_latch; set slice::shapes").strip("{}").split("} {")
+    shapes = [(row.split()[0], *map(int, row.split()[1:])) for row in rows]
+    pins = [shape for shape in shapes if shape[0] == "m2" and shape[4] == 13600 and shape[3] - shape[1] == 280]
+    assert len(pins) == 2
+    for _, x1, y1, x2, y2 in pins:
+        assert ((x1 + x2) // 2 - 230) % 460 == 0
+        lis = [shape for shape in shapes if shape[0] == "li" and shape[1] <= (x1 + x2) // 2 <= shape[3]
+               and shape[2] < 11000]
+        assert lis
 
 
 # ---- divider nets and lanes ---------------------------------------------------
@@ -707,6 +738,7 @@ def test_facing_body_keeps_nwell_2a():
 # ---- whole slices, with Magic's own commands stubbed --------------------------
 
 STUBS = "foreach name {load box paint label port property} { proc ::$name args {} }; "
+DIV2_WIDTH = 28980
 
 
 def slice_run(cell, before=""):
@@ -717,8 +749,8 @@ def slice_run(cell, before=""):
 
 
 @pytest.mark.parametrize("cell, width, ports", [
-    ("stscl_latch", 21620, "D D_N CLK CLK_N Q Q_N VN VP VDD VSS"),
-    ("stscl_div2", 44620, "CLK CLK_N Q Q_N VN VP VDD VSS"),
+    ("stscl_latch", 13800, "D D_N CLK CLK_N Q Q_N VN VP VDD VSS"),
+    ("stscl_div2", DIV2_WIDTH, "CLK CLK_N Q Q_N VN VP VDD VSS"),
 ])
 def test_slice_width_and_ports(cell, width, ports):
     drawn, count, names = slice_run(cell)
@@ -766,6 +798,6 @@ def test_div2_joins_stay_between_the_pair_strips():
         (x1, x2), = div2_metal2(y)
         assert x2 - x1 < 5000
     (x1, x2), = div2_metal2(7735)
-    assert x2 - x1 < 25000 and x2 > 43000
+    assert x2 - x1 < 18000 and x2 > DIV2_WIDTH - 1000
     pieces = div2_metal2(2810)
-    assert pieces[-1][1] == 44620 and 26000 < pieces[-1][0] < 28000
+    assert pieces[-1][1] == DIV2_WIDTH and 18000 < pieces[-1][0] < 20000

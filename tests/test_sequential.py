@@ -210,6 +210,46 @@ def test_divider_windows_hold_whole_clock_periods():
     assert at(clock, cuts[0]) == pytest.approx(0.1) and at(clock, cuts[2]) == pytest.approx(0.1)
 
 
+# A latch's clock windows: each energy window holds a whole clock period, the
+# closing edge, the data's move while the latch holds and the opening edge;
+# each timing window the opening edge alone.
+def test_latch_energy_windows_hold_whole_clock_periods():
+    pairs, cuts, stop = sequential.latch_clock_plan(LEVELS, SLEW, LOAD)
+    clock, data = pairs["clock"], pairs["data"]
+    time = np.linspace(0, stop, 40001)
+    wave = {"time": time, "clk": np.array([at(clock, t) for t in time])}
+    timed, spent = characterise.grid_windows(wave, {"kind": "latch"}, "clock", cuts)
+    for part in spent:
+        assert edges_between(clock, part["time"][0], part["time"][-1]) == (1, 1)
+        assert sum(edges_between(data, part["time"][0], part["time"][-1])) == 1
+    for part in timed:
+        assert edges_between(clock, part["time"][0], part["time"][-1]) == (1, 0)
+    assert spent[0]["time"][0] == 0.0 and spent[1]["time"][-1] == pytest.approx(stop)
+
+
+# every grid point leaves room for the settled current before the first edge
+@pytest.mark.parametrize("slew", characterise.SLEWS)
+@pytest.mark.parametrize("load", characterise.LOADS)
+def test_latch_energy_windows_open_before_their_first_edge(slew, load):
+    pairs, cuts, stop = sequential.latch_clock_plan(LEVELS, slew, load)
+    time = np.linspace(0, stop, 40001)
+    wave = {"time": time, "clk": np.array([at(pairs["clock"], t) for t in time]),
+            "ivdd": np.full_like(time, -1e-9)}
+    _, spent = characterise.grid_windows(wave, {"kind": "latch"}, "clock", cuts)
+    for part in spent:
+        energy = sequential.segmented_energy(part, "clk", LEVELS, 0.3, sequential.ramp_of(slew))
+        assert energy == pytest.approx(0.0, abs=1e-22)
+
+
+# a latch's data run keeps one window for each edge, timing and energy alike
+def test_latch_data_windows_are_their_energy_windows():
+    pairs, cuts, stop = sequential.data_plan(LEVELS, SLEW, LOAD)
+    time = np.linspace(0, stop, 4001)
+    wave = {"time": time, "d": np.array([at(pairs["data"], t) for t in time])}
+    timed, spent = characterise.grid_windows(wave, {"kind": "latch"}, "data", cuts)
+    assert [part["time"][0] for part in timed] == [part["time"][0] for part in spent]
+
+
 # energy of a current step at an edge, less each state's own current
 def test_segmented_energy_takes_each_state_less_its_own_current():
     time = np.linspace(0, 100e-6, 10001)

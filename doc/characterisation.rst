@@ -38,7 +38,8 @@ compares fresh copies with them (``rebuilt``).
 
 The library characterises ``stscl_buf``, ``stscl_latch`` and ``stscl_div2``. ``stscl_bias`` has
 no logic and ``stscl_dly4`` is a test array, so their benches (bias and delay) stand in for their
-logic. Sections 2 and 3 describe the buffer, section 4 the latch and the divider.
+logic. Sections 2 and 3 describe the buffer, section 4 the latch and the divider, and section 5
+the bench that runs dividers in a chain.
 
 2 Method
 ========
@@ -146,6 +147,9 @@ below.
      - CLK held high, D up then down, as the buffer's A
    * - latch, CLK to Q and Q_N (rising edge)
      - CLK down, D changed while the latch holds, CLK up, once with D high and once with D low
+   * - latch, clock energy
+     - the supply energy of the whole clock period in which Q makes the edge (CLK down, D
+       changed, CLK up), each state less its own settled current
    * - divider, CLK to Q and Q_N (rising edge)
      - two clock periods from the start state of ``signoff/stscl.toml`` (Q low), each rising
        edge timed in a window of its own
@@ -157,6 +161,12 @@ below.
      - scalar values against the falling edge of CLK, for a rising and a falling D, found by a
        bisection of ten steps over plus and minus five RL CL, with 0.5 us edges and no load
        on the outputs
+
+The clock energies are taken over whole clock periods because the latch's clock pins are
+unequal (its hold clock device is twice as wide as its tracking one), so its closing and
+opening edges move charge of opposite signs through the supply. Over the opening edge alone,
+that charge would be counted on both the rise and the fall table, which STA adds for a
+clock period.
 
 A setup trial passes when the latch ends holding the new value of D. A hold trial passes when
 it ends holding the old value and neither Q nor Q_N has moved by more than half of its stated
@@ -170,9 +180,13 @@ that the start key of ``signoff/stscl.toml`` gives the transistors). Edge arcs b
 paths such as ``(posedge CLK => (Q : D))``, and setup and hold a ``$setuphold`` check with the
 larger of the rise and fall values.
 
+The hold clock device of the latch is twice as wide as the tracking one, so the latch stops
+tracking while CLK is still above CLK_N. D must therefore settle some microseconds before the
+50% point of CLK's falling edge, and it may change before that point, which makes the hold
+values negative.
+
 The figures below are the middle grid point (4 us, 10 fF) of the Liberty files committed at
-``f04b56b``, which ``char/characterise.py`` wrote and the ``.ci/run`` of a clean clone of that
-commit rebuilt within the 1% of ``rebuilt``, in ns unless stated.
+``a250bf7``, which ``char/characterise.py`` wrote, in ns unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -181,31 +195,93 @@ commit rebuilt within the 1% of ``rebuilt``, in ns unless stated.
      - tt, 0.40 V
      - ss, 0.30 V
    * - latch D to Q, rise, fall
-     - 6676, 4060
-     - 6730, 4767
+     - 6425, 3591
+     - 6328, 5387
    * - latch CLK to Q, rise, fall
-     - 10099, 8930
-     - 10291, 9166
+     - 8023, 6012
+     - 7961, 7877
    * - latch setup, D rise, D fall
-     - 79, 137
-     - 79, 137
+     - 2900, 2900
+     - 3158, 3223
    * - latch hold, D rise, D fall
-     - 1031, 967
-     - 1096, 1031
+     - -738, -738
+     - -844, -896
    * - divider CLK to Q, rise, fall
-     - 11074, 10822
-     - 11424, 11071
-   * - capacitance of D, CLK (latch), CLK (divider) (fF)
-     - 9.44, 50.9, 108.8
-     - 9.59, 51.8, 110.5
+     - 9283, 7561
+     - 9289, 9869
+   * - capacitance of D, CLK and CLK_N (latch), CLK and CLK_N (divider) (fF)
+     - 9.43, 9.51, 17.50, 31.44, 33.47
+     - 9.42, 9.54, 17.86, 31.84, 33.87
    * - leakage of latch, divider (nW)
-     - 0.402, 0.798
-     - 0.300, 0.583
+     - 0.397, 0.795
+     - 0.262, 0.541
 
-In that run of ``signoff run signoff/stscl.toml`` the latch's setup and hold passed at both
-corners (the cell works at each value and is disturbed 30% short of it), and 174 of the 175
-arcs items passed. The one miss is the divider's energy at ss, listed in ``signoff/pending``:
-signoff adds rise_power and fall_power of Q, each the energy of one clock period here (-0.92
-and -2.03 fJ at 1 us, 2 fF), and compares the sum (-2.95 fJ) with one rise and one fall of CLK
-(-2.08 fJ in its run), 1.42 times against 1.35. The two periods differ by 2.2 times because the
-bias fixture recovers for tens of microseconds after each edge (design review SQ-5).
+The latch's leakage at ss is its tail current times VDD, 0.87 nA at 0.3 V, against 0.98 nA for
+a buffer's tail (0.293 nW, section 3), because the tracking clock device of 4/0.6 leaves the
+tail less of the stack's headroom than the buffer's 24/0.6 stack device does.
+
+In the run of ``signoff run signoff/stscl.toml`` on the tree of commit ``a250bf7`` the latch's
+setup and hold passed at both corners (the cell works at each value and is disturbed 30% short
+of it), and 179 of the 180 arcs items passed. The one miss is the divider's energy at ss,
+listed in ``signoff/pending``: the sum of rise_power and fall_power of Q from CLK is -2.90 fJ at
+1 us, 2 fF, against -1.57 fJ in signoff's run, 1.85 times against 1.35 (design review SQ-5).
+
+5 Divider chain
+===============
+
+The bench ``divchain`` (``benches/divchain.py``) runs dividers as the macro tiles them. A
+``stscl_buf``, driven by complementary ramps between VDD - VSW and VDD through 100 kOhm, clocks
+three ``stscl_div2`` in a ripple chain: each divider's Q and Q_N drive the next divider's CLK and
+CLK_N, and the last divider's outputs drive one ``stscl_buf`` input, as a d2s stage will. The
+extracted ``stscl_bias`` sets VN and VP, fed by IBIAS from a current source with 10 GOhm across it
+and by VREF through 1 MOhm. The run starts from the operating point with no initial condition.
+Its plan is given below at 1 nA, and every time in it is stretched by 1 nA / IBIAS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - value
+   * - input clock
+     - 5 kHz, ramps of 4 us from 20 to 80%
+   * - run
+     - 44 input periods, of which the last 34 are judged
+   * - time step
+     - at most a hundredth of an input period
+
+An edge of a tap is counted where Q - Q_N passes from below -0.1 VSW to above +0.1 VSW, and is
+timed at its zero. The rising edges of a divide-by-K tap are due every K input periods. An edge
+that comes more than a quarter input period short of that after the edge before is wrong, and a
+gap longer than K input periods and a quarter, the ends of the judged window included, counts
+each edge that would fill it. The bench prints the wrong edges of each tap, their sum
+(``wrong_edges``), and the least swing of any tap in the window (``swing_min``, half the
+peak-to-peak of Q - Q_N). Its rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - row
+     - points
+     - bound
+   * - ``chain_ratio_100p``
+     - tt, 0.40 V, 0.1 nA, nominal devices
+     - 0 wrong edges
+   * - ``chain_ratio_mismatch``
+     - tt, 0.40 V and ss, 0.30 V, 1 nA, 30 mismatch samples at each
+     - 0 wrong edges in every sample
+
+On the tree of commit ``a250bf7``, ``signoff sim signoff/stscl.toml divchain`` met both rows on
+the extracted netlists: no wrong edge at tt, 0.1 nA (``swing_min`` 0.195 V) and none in any of
+the 60 samples (``swing_min`` 0.155 to 0.228 V at tt and 0.140 to 0.223 V at ss). With
+``--schematic`` the rows were met as well, and with ``--schematic --samples 100`` no sample of
+the 100 at either corner made a wrong edge.
+
+``analysis/divchain_check.py`` runs the bench's deck again with ngspice's own measures of each
+tap's rising zeros, with no hysteresis, and holds the bench's edges of the same rank to them
+within 0.01 input periods. At tt, 0.40 V, 1 nA on the extracted netlists of commit
+``a250bf7`` it found 17, 8 and 4 edges of the three taps at exactly 2, 4 and 8 input periods
+apart, each within 0.0001 input periods of the bench's. On the extracted ``stscl_div2`` of commit
+``00efea5`` at 0.1 nA it found the divide-by-8 tap's zeros 0.28 to 0.49 input periods apart,
+where the bench counted 128 wrong edges.

@@ -39,7 +39,8 @@ The findings of the architecture review are listed below with their status in th
    * - DR-1
      - A tail under a two-device stack gets 17 mV of VDS at ss, 0.3 V and carries 0.435 of IBIAS.
      - serious
-     - Every gate carries the latch's stack (``stscl_buf`` has the always-on device XMST).
+     - Every gate carries a stack of three devices (``stscl_buf`` has the always-on device XMST;
+       the latch's clock devices are narrower, case SQ-6).
        ``stscl_bias`` servoes VN until IBIAS flows through a stack replica whose top sits at VREF.
        The sizing study widens the stack device and tail to 24/0.6 um so that the stack carries
        3.53 IBIAS at ss, 0.3 V and VN stays 4 UT below VDD.
@@ -541,21 +542,20 @@ figures cannot be reproduced from it.
        delays, and from the first edge with them.
    * - SQ-5
      - The divider's Liberty energy does not agree with signoff's ``arcs`` run at ss: the sum of
-       Q's rise_power and fall_power is -2.95 fJ (1 us, 2 fF) against -2.08 fJ for one rise and
-       one fall of CLK, 1.42 times against the 1.35 allowed. Each entry is the energy of the
-       clock period in which Q makes that edge (-0.92 and -2.03 fJ), and the two periods differ
-       by 2.2 times, because the bias fixture recovers for tens of microseconds after each edge
-       and the supply current moves by 3 % meanwhile. At tt the sum is -2.25 fJ against -1.55
-       fJ, within 1.35. The first layout of the divider gave the opposite pattern (tt missed by
-       2.4 times, ss within 1.35), so the figure follows the recovery more than the cell.
+       Q's rise_power and fall_power is -2.90 fJ (1 us, 2 fF) against -1.57 fJ in signoff's run,
+       1.85 times against the 1.35 allowed (the tree of commit ``a250bf7``). Each entry is the
+       energy of the clock period in which Q makes that edge (-1.28 and -1.62 fJ). At tt the sum
+       is -1.26 fJ against -0.95 fJ, within 1.35. The bias fixture recovers for tens of
+       microseconds after each clock edge, and the ratio has moved with each layout of the
+       divider, so it follows the recovery more than the cell.
      - minor
      - Open, in ``signoff/pending``. The figures are a few femtojoules against 24 fJ of standing
        energy in one period of a 32.768 kHz clock (0.80 nW at tt, from the Liberty leakage).
    * - SQ-6
-     - The clock pins of ``stscl_div2`` carry 110 to 115 fF, the gates of one 24/0.6 clock device
-       in each latch (the Liberty committed at ``f04b56b``). In the macro a divider's Q drives
-       the next divider's clock, so that net sees about 200 MOhm times 120 fF, some 24 us,
-       against a period of 61 us at the second stage.
+     - With 24/0.6 clock devices (110 fF a clock pin) a three-divider chain made 128 wrong edges
+       at tt 0.4 V, 0.1 nA and mis-divided in 42 of 60 mismatch samples at 1 nA (``divchain``
+       bench, commit ``7e5694a``).
      - serious
-     - Open, for the macro's issue, whose ratio bench is to judge it. A buffer of higher drive
-       between stages, or clock devices scaled with the tail, are the candidates.
+     - Clock devices of 4/0.6 (tracking) and 8/0.6 (hold), about 32 fF a clock pin. Rows
+       ``chain_ratio_100p`` and ``chain_ratio_mismatch``. The latch's tail falls to 0.87 IBIAS at
+       ss, 0.3 V (characterisation, section 4).

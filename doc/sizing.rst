@@ -289,6 +289,10 @@ fixes the finger at 4 um in any case, because the strip is centred on the chain 
 gates' contacts must land on the VN track. The first release's stack carries 2.27 nA with VN at
 232.8 mV.
 
+The latch steers its tail through clock devices of 4/0.6 and 8/0.6 in place of the stack device
+(design review SQ-6), so its tracking stack has less headroom than the buffer's, and its tail
+carries 0.87 IBIAS at ss, 0.3 V, 1 nA (characterisation, section 4).
+
 Loads of 4 and 5 um tie in area and stack current, and the 5 um load is kept because its larger
 gate area gives the larger noise-margin margin (27.3 mV against 25.4 mV).
 

@@ -154,11 +154,11 @@ strip.
      - over the D_N gate
    * - Q
      - chain high
-     - 2.565 to 21.62
+     - 2.565 to 13.80
      - at the right edge, from the Q column of the pair strip
    * - Q_N
      - chain low
-     - 4.325 to 21.62
+     - 4.325 to 13.80
      - at the right edge, from the last Q_N column of the pair strip
 
 The pieces of ``stscl_div2`` are listed below. CLK, CLK_N and Q end at a metal1 riser from a via on
@@ -184,12 +184,12 @@ therefore meet the CLK and CLK_N pieces of a divider abutted on its right.
      - at the riser to the CLK_N lane, x 1.12
    * - Q
      - chain high
-     - 43.69 to 44.62
-     - at the right edge, from the riser of the Q lane, x 43.85
+     - 27.85 to 28.98
+     - at the right edge, from the riser of the Q lane, x 28.01
    * - Q_N
      - chain low
-     - 26.805 to 44.62
-     - at the right edge, from the slave's last Q_N column, x 26.965
+     - 18.885 to 28.98
+     - at the right edge, from the slave's last Q_N column, x 19.045
 
 ``stscl_bias`` has no chain pieces, and its chain heights hold no metal2.
 
@@ -221,31 +221,31 @@ feedback lie low, just above the gate contacts, and the clock lanes lie well abo
      - joins
    * - M
      - 5.775
-     - 19.605 to 24.045
-     - the master's Q column (x 19.765, at the lane's height), the slave's D gate (x 23.885)
+     - 11.685 to 16.125
+     - the master's Q column (x 11.845, at the lane's height), the slave's D gate (x 15.965)
    * - Q_N
      - 6.335
-     - 20.925 to 23.605
-     - the master's D gate (x 21.085), the slave's first Q_N column (x 23.445)
+     - 13.005 to 15.685
+     - the master's D gate (x 13.165), the slave's first Q_N column (x 15.525)
    * - M_N
      - 6.895
-     - 21.365 to 24.925
-     - the master's first Q_N column (x 21.525), the slave's D_N gate (x 24.765)
+     - 13.445 to 17.005
+     - the master's first Q_N column (x 13.605), the slave's D_N gate (x 16.845)
    * - Q
      - 7.735
-     - 20.045 to 44.01
-     - the master's D_N gate (x 20.205), the slave's Q column (x 25.205), the riser of the Q
-       piece (x 43.85)
+     - 12.125 to 28.17
+     - the master's D_N gate (x 12.285), the slave's Q column (x 17.285), the riser of the Q
+       piece (x 28.01)
    * - CLK
      - 10.50
-     - 0.50 to 28.125
-     - the riser of the CLK piece, the last gate of the master's CLK_N row (x 6.445), the first
-       gate of the slave's CLK row (x 27.965)
+     - 0.50 to 20.205
+     - the riser of the CLK piece, the inner gate of the master's CLK_N row (x 2.925), the
+       slave's CLK gate (x 20.045)
    * - CLK_N
      - 11.60
-     - 0.96 to 38.685
-     - the riser of the CLK_N piece, the last gate of the master's CLK row (x 17.005), the first
-       gate of the slave's CLK_N row (x 38.525)
+     - 0.96 to 26.365
+     - the riser of the CLK_N piece, the master's CLK gate (x 9.085), the inner gate of the
+       slave's CLK_N row (x 26.205)
 
 The heights are set in the generator's lane table and checked before anything is drawn. A lane
 must stand at least 0.42 (the track width and met2.2) above the chain high track and below the
@@ -389,8 +389,8 @@ metal4 and metal5 over the extent of the capacitors and their stacks in ``stscl_
 ================
 
 The sizes below are those of ``build/lef/*.lef`` from the build of section 9: the first three
-at commit ``64bc8c8``, ``stscl_latch`` at commit ``e39cac3`` and ``stscl_div2`` at commit
-``f04b56b``. The build of ``f04b56b`` gave the other four abstracts byte for byte as committed.
+at commit ``64bc8c8``, ``stscl_latch`` and ``stscl_div2`` at commit ``a250bf7``. The build of
+``a250bf7`` gave the other three abstracts byte for byte as committed.
 
 .. list-table::
    :header-rows: 1
@@ -415,18 +415,18 @@ at commit ``64bc8c8``, ``stscl_latch`` at commit ``e39cac3`` and ``stscl_div2`` 
      - 319
      - ``stscl_bias``, four ``stscl_buf`` and the end strip of 0.92
    * - ``stscl_latch``
-     - 21.62 x 13.60
-     - 47
+     - 13.80 x 13.60
+     - 30
      - the pair strip of four gates, from x 0.82 where its Q_N load well keeps 0.64 from the
-       edge, 0.27 of diffusion spacing, the clock strip of eighteen gates to x 21.03, and the
-       keep-out, rounded up to whole sites (area 294.03 um2)
+       edge, 0.27 of diffusion spacing, the clock strip of nine gates to x 13.11, and the
+       keep-out, rounded up to whole sites (area 187.68 um2)
    * - ``stscl_div2``
-     - 44.62 x 13.60
-     - 97
+     - 28.98 x 13.60
+     - 63
      - the two left risers, the mirrored master body from x 1.46, where its first column's pad
        keeps met1.2 to the CLK_N riser, the gap of 1.63 between the pair strips that keeps
-       nwell.2a between the facing Q_N load wells, the slave body to x 43.51, the riser of Q and
-       the keep-out, rounded up to whole sites (area 606.83 um2)
+       nwell.2a between the facing Q_N load wells, the slave body to x 27.67, the riser of Q and
+       the keep-out, rounded up to whole sites (area 394.13 um2)
 
 9 Building and checking
 =======================
@@ -453,14 +453,18 @@ side (``--copies 2``) with kit cells around the pair.
 ===============
 
 ``layout/stscl_latch.tcl`` holds one painter of a latch body, ``latch_body``, which draws the
-drive of the sizes it is given: ``stscl_latch`` calls it once and ``stscl_div2`` twice, both at
-drive 1. The same painter draws a body of drive 2 from doubled clock, tail and load sizes. A
-body has two NMOS strips of 4 um fingers, level with a buffer's, 0.27 apart:
+sizes it is given: ``stscl_latch`` calls it once and ``stscl_div2`` twice. A body has two NMOS
+strips of 4 um fingers, level with a buffer's, 0.27 apart:
 
 - the pair strip, Q_N | D | NS | D_N | Q | Q_N | NH | Q | Q_N (diffusion, gate, diffusion, ...),
   with one finger of each tracking and hold device;
-- the clock strip, NT | (CLK NS CLK NT) x n | (VN VSS VN NT) x n | (CLK_N NH CLK_N NT) x n, with
-  n = 3 at drive 1 and 6 at drive 2, so 6 or 12 fingers each of XMCA, XMTL and XMCB.
+- the clock strip, NS | CLK | NT | (VN VSS VN NT) x 3 | CLK_N NH CLK_N NT, with one finger of
+  XMCA, six of XMTL and two of XMCB.
+
+The hold clock device XMCB is twice as wide as the tracking one, XMCA, so at the crossing of a
+slow clock two thirds of the tail stay in the hold pair. The painter takes any count of clock
+fingers: an even count is drawn in groups of two that end on NT columns, as the tail's are, and
+an odd count puts its lone finger at the end of the strip, whose outer column is then NS or NH.
 
 The D and D_N gates are contacted above the pair strip. The Q_N hold gate is contacted on the
 same row and joined in li1 to the last Q_N column; the Q hold gate one li pitch (0.34) higher,
@@ -468,8 +472,10 @@ joined to the Q column. The two Q_N columns are joined by a metal1 run at y 4.74
 y 1.49 and 2.09 join the pair strip's NS and NH columns to those of the clock strip, and one at
 y 4.34 joins the NT columns. The tail gates are contacted on the VN track and the VSS columns
 strapped down to the tap row, as in ``stscl_buf``; the CLK and CLK_N gates are contacted above
-the clock strip on an li1 row each. The Q_N load's drain comes down onto the first column of the
-pair strip, the Q load's onto the Q hold gate's contact.
+the clock strip on an li1 row each. In ``stscl_latch`` each row rises to its pin at the top edge
+on a site centre line, and the row of the lone CLK gate runs on in li1 to the nearest one. The
+Q_N load's drain comes down onto the first column of the pair strip, the Q load's onto the Q hold
+gate's contact.
 
 A body can also be drawn mirrored (the third argument of ``latch_body``). Both strips then hold
 their items in reverse order, the clock strip starts at the body's origin with the pair strip on
@@ -481,56 +487,44 @@ Magic, for the placement of the bodies.
 
 The pair strip gives Q_N its two end columns and Q one inner column, so Q_N carries about
 1.2 um2 more drain diffusion than Q in each body (3.81 against 2.65 um2 of diffusion on the
-pins of ``stscl_latch``). The wiring capacitance of the pex netlists that sign-off wrote is
-5.58 fF on Q and 6.31 fF on Q_N in ``stscl_latch``.
+pins of ``stscl_latch``).
 
-The sums of the capacitors on each net of ``build/extracted/stscl_div2.spice`` (``signoff extract
-signoff/stscl.toml stscl_div2``) are given below, before the bodies faced each other (the
-tree of commit ``0e8402c``) and after (the tree of commit ``f04b56b``).
-A capacitor between two of the nets counts on both.
+The sums of the capacitors on each net of the extracted netlists (``signoff extract
+signoff/stscl.toml stscl_latch stscl_div2``, the tree of commit ``a250bf7``) are given below. A
+capacitor between two of the nets counts on both. About 0.78 fF of each output is the load's
+n-well to the substrate (120 aF/um2 over 1.08 x 6.04 um). Q_N and M_N carry more than Q and M
+for the second Q_N column and its metal1 run, and CLK_N more than CLK for the second finger of
+the hold clock device and the longer lane.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 30 35 35
 
    * - net
-     - before (fF)
-     - after (fF)
-     - of which in the bodies alone (fF)
+     - ``stscl_latch`` (fF)
+     - ``stscl_div2`` (fF)
    * - Q
-     - 12.57
-     - 6.78
-     - 3.46
+     - 4.50
+     - 6.21
    * - Q_N
-     - 13.09
-     - 7.23
-     - 4.12
+     - 5.17
+     - 6.36
    * - M
-     - 8.18
+     -
      - 4.40
-     - 3.43
    * - M_N
-     - 8.40
+     -
      - 5.35
-     - 4.15
    * - CLK
-     - 11.08
-     - 11.14
-     -
+     - 1.46
+     - 5.76
    * - CLK_N
-     - 14.36
-     - 13.88
-     -
+     - 1.97
+     - 7.68
 
-The last column is the share of the output's own body and of the D gate contact that it feeds,
-with no lane, drop or piece drawn (a scratch extraction with Magic's settings of ``signoff
-extract``, on a copy of the layout whose points carried labels of their own). About 0.78 fF of
-each is the load's n-well to the substrate (120 aF/um2 over 1.08 x 6.04 um). Q_N and M_N carry
-0.7 fF more than Q and M, for the second Q_N column and its metal1 run.
-
-The highest clock that the divider divides (``signoff sim signoff/stscl.toml div2``, extracted
-netlists, seed 1) is given below in kHz, before (the tree of commit ``0e8402c``, the figures of
-design review SQ-2) and after (the tree of commit ``f04b56b``).
+The highest clock that the divider divides (``signoff sim signoff/stscl.toml div2``, seed 1, the
+tree of commit ``a250bf7``) is given below in kHz, for the extracted netlist and for the
+schematic (the same command with ``--schematic``, the extracted ``stscl_bias`` as fixture).
 
 .. list-table::
    :header-rows: 1
@@ -538,47 +532,43 @@ design review SQ-2) and after (the tree of commit ``f04b56b``).
 
    * - corner
      - VDD (V)
-     - before
-     - after
+     - extracted
+     - schematic
      - row
    * - tt
      - 0.30
-     - 47.26
-     - 56.20
+     - 52.66
+     - 74.48
      - missed
    * - tt
      - 0.40
-     - 53.82
-     - 64.00
+     - 62.63
+     - 92.49
      - missed
    * - tt
      - 0.50
-     - 56.20
-     - 65.40
+     - 64.00
+     - 94.52
      - missed
    * - ss
      - 0.30
-     - 43.34
-     - 52.66
+     - 47.26
+     - 68.30
      - missed
    * - ss
      - 0.40
-     - 52.66
      - 61.29
+     - 92.49
      - missed
    * - ss
      - 0.50
-     - 55.00
      - 64.00
+     - 96.59
      - missed
 
 The row ``div2_fmax`` needs 65.536 kHz, and the bench's search steps from 65.40 to 66.85 kHz
-there. Shorter wiring alone cannot close it. In scratch runs of ``benches/div2.py`` at ss 0.3 V on
-edited copies of the netlist above, the divider reaches 64.00 kHz with every capacitor on Q,
-Q_N, M and M_N removed, 65.40 kHz with every capacitor removed, and 79.48 kHz with the
-capacitors and the drawn junction areas (ad, as, pd and ps) removed, against 81.2 kHz for the
-schematic (design review SQ-2). The load's source junction to its well and the Q_N end columns weigh as much as the
-remaining wiring.
+there. The drawn junctions of the loads and of the pair strips' end columns and the wiring of
+the outputs slow the drawn cell against its schematic (design review SQ-2).
 
 ``layout/stscl_div2.tcl`` names the nets of each latch in one table, one line for each latch:
 
@@ -595,10 +585,8 @@ drops and column pieces are drawn from these names alone, so an exchange of two 
 redraws the divider, clean of DRC, as the schematic with the same exchange. The two planted
 faults are such exchanges, each a one-line patch of the schematic and of the latch table:
 ``tests/faults/latch_clock_swap.patch`` (the master's CLK and CLK_N) and
-``tests/faults/div2_feedback_reversed.patch`` (the master fed Q, not Q_N). The table's lines are
-those of commit ``0e8402c``, so both patches stand as they were. Each was applied with
-``patch -p1`` to a copy of the tree that became commit ``f04b56b``, whose layout and extraction were
-rebuilt with ``make layout`` and ``signoff extract signoff/stscl.toml stscl_latch stscl_div2``;
-there ``signoff run signoff/stscl.toml --only lvs`` and ``--only drc`` passed with the fault. In
-the copy of ``div2_feedback_reversed``, with the table's line taken back and the schematic left
-faulted, LVS failed on M and M_N.
+``tests/faults/div2_feedback_reversed.patch`` (the master fed Q, not Q_N). Each was applied with
+``patch -p1`` to a copy of the tree of commit ``a250bf7``, whose layout and extraction were
+rebuilt with ``make layout extract``; there ``signoff run signoff/stscl.toml --only drc,lvs``
+passed with the fault. In the copy of ``div2_feedback_reversed``, with the table's line taken
+back and the schematic left faulted, LVS failed on M and M_N.

@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 
@@ -13,6 +12,9 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "analysis"))
 sys.path.insert(0, os.path.join(ROOT, "char"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import bias  # noqa: E402
+import div2  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -104,22 +106,12 @@ class ChainError(Exception):
 #  Environment and netlists
 # ---------------------------------------------------------------------------
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-# a SPICE number with an optional scale letter (1n, 100p, 1e-9)
+# a SPICE number with an optional scale (1n, 100p, 1e-9), read as the bias bench reads it
 def spice_number(text):
-    word = str(text).strip().lower()
-    scale = 1.0
-    if word and word[-1] in SUFFIX:
-        scale, word = SUFFIX[word[-1]], word[:-1]
     try:
-        value = float(word) * scale
-    except ValueError:
-        raise ChainError(f"{text!r} is not a number")
-    if not math.isfinite(value):
-        raise ChainError(f"{text!r} is not finite")
-    return value
+        return bias.spice_number(text)
+    except bias.BiasError as error:
+        raise ChainError(str(error))
 
 
 def settings(environment, fixture_path, driver_path):
@@ -142,14 +134,12 @@ def settings(environment, fixture_path, driver_path):
             "corner": environment.get("SIGNOFF_CORNER", "?")}
 
 
-# a subcircuit's ports, in the order of its line
+# a subcircuit's ports, in the order of its line, read as the div2 bench reads them
 def subcircuit_ports(path, cell):
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-                return tuple(word.upper() for word in words[2:])
-    raise ChainError(f"{path} has no subcircuit {cell}")
+    try:
+        return div2.subcircuit_ports(path, cell)
+    except div2.Div2Error as error:
+        raise ChainError(str(error))
 
 
 def check_ports(setup):
@@ -186,22 +176,9 @@ def deck(setup):
 #  Edges
 # ---------------------------------------------------------------------------
 
-# Rising edges of a difference: the zero on each pass from below -h to above
-# +h, interpolated between samples.
+# rising edges of a difference, by the div2 bench's reader with this bench's band
 def rising_edges(time, difference, vsw=VSW, share=HYSTERESIS):
-    high, state, last_zero, edges = share * vsw, None, None, []
-    for k in range(len(time)):
-        value = difference[k]
-        if k and (difference[k - 1] < 0) != (value < 0):
-            v0, v1 = difference[k - 1], value
-            last_zero = time[k - 1] + (0 - v0) * (time[k] - time[k - 1]) / (v1 - v0)
-        if value < -high:
-            state = "low"
-        elif value > high:
-            if state == "low":
-                edges.append(last_zero)
-            state = "high"
-    return np.array(edges, dtype=float)
+    return div2.rising_edges(time, difference, vsw, share)
 
 
 # Wrong edges of a tap in the window [begin, end], whose rising edges are due

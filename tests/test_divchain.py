@@ -205,7 +205,7 @@ def test_settings_read_the_supply_and_bias(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({"SIGNOFF_IBIAS": None}, "SIGNOFF_IBIAS is not set"),
-    ({"SIGNOFF_IBIAS": "1x"}, "not a number"),
+    ({"SIGNOFF_IBIAS": "1x"}, "not a SPICE number"),
     ({"SIGNOFF_VDD": "0.19"}, "does not fit"),
     ({"SIGNOFF_IBIAS": "2.1n"}, "outside"),
     ({"SIGNOFF_IBIAS": "49p"}, "outside"),

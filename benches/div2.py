@@ -123,7 +123,7 @@ def check_ports(path):
 
 
 # the bias fixture that signoff puts around the cell
-def fixture_text(config_path):
+def fixture_text(config_path, cell=CELL):
     if not os.path.isfile(config_path):
         raise Div2Error(f"no configuration {config_path}")
     try:
@@ -132,11 +132,11 @@ def fixture_text(config_path):
     except tomllib.TOMLDecodeError as error:
         raise Div2Error(f"{config_path}: {error}")
     for entry in project.get("cell", []):
-        if entry.get("name") == CELL:
+        if entry.get("name") == cell:
             if not str(entry.get("fixture", "")).strip():
-                raise Div2Error(f"{CELL} has no fixture in {config_path}")
+                raise Div2Error(f"{cell} has no fixture in {config_path}")
             return entry["fixture"].strip()
-    raise Div2Error(f"{CELL} is not a cell of {config_path}")
+    raise Div2Error(f"{cell} is not a cell of {config_path}")
 
 
 # ---------------------------------------------------------------------------

@@ -52,8 +52,8 @@ and every row, cell and fault of the specification not built yet.
 | `char/`     | characteriser: ngspice runs of the extracted cell in its bias fixture, measurement, Liberty writer |
 | `lib/`      | committed Liberty, one file per corner, rebuilt and compared on every run |
 | `verilog/`  | Verilog models with specify blocks and their generator (`generate.py`)   |
-| `benches/`  | ngspice decks and scripts that sign-off runs as benches (tail current, chain swing, replica bias, bias loop gain, delay, divider clock, divider chain) |
-| `analysis/` | studies (device sweep, mismatch regression, sizing, bias start-up, VP window, bias branch currents), the butterfly noise-margin bench and one-point cross-checks of the delay, bias, loop, divider and divider chain benches |
+| `benches/`  | ngspice decks and scripts that sign-off runs as benches (tail current, chain swing, replica bias, bias loop gain, delay, divider clock, divider chain, latch setup and hold) |
+| `analysis/` | studies (device sweep, mismatch regression, sizing, bias start-up, VP window, bias branch currents), the butterfly noise-margin bench and one-point cross-checks of the delay, bias, loop, divider, divider chain and latch setup and hold benches |
 | `signoff/`  | `stscl.toml`, the locked `stscl.limits.toml`, and `pending`          |
 | `tests/`    | unit tests; `tests/cases` holds own inputs, `tests/fixtures` files taken from elsewhere, `tests/faults` the planted faults as patches |
 | `doc/`      | slice frame (`slice_frame.rst`), device study (`device_study.rst`), sizing (`sizing.rst`), characterisation (`characterisation.rst`), delay study (`delay_study.rst`), the replica bias (`bias.rst`) and the design review table (`design_review.rst`) |

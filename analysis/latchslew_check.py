@@ -19,15 +19,15 @@ OUT      = os.path.join("build", "analysis", "latchslew_check")
 
 # The bench moves its sources with alter between trials in one run. Here
 # the trial's waveforms are written into the sources and ngspice's own
-# measures read the outputs, so neither alter nor the bench's reader is
-# used. Each figure must agree within AGREE (V).
+# measures and vectors read the outputs, so neither alter nor the bench's
+# reader is used. Each figure must agree within AGREE (V).
 AGREE    = 2e-3
 
 MEASURES = """tran {step:.6g} {stop:.6g} 0 {step:.6g}
-meas tran q_first find v(q) at=0
-meas tran qn_first find v(q_n) at=0
-meas tran q_last find v(q) at={stop:.9g}
-meas tran qn_last find v(q_n) at={stop:.9g}
+let q_first = v(q)[0]
+let qn_first = v(q_n)[0]
+let q_last = v(q)[length(v(q)) - 1]
+let qn_last = v(q_n)[length(v(q_n)) - 1]
 meas tran q_high max v(q)
 meas tran q_low min v(q)
 meas tran qn_high max v(q_n)
@@ -43,8 +43,8 @@ class CheckError(Exception):
 
 # the trial's deck, its waveforms in the sources and a plain transient
 def second_deck(setup, fixture, trial, ramp_share):
-    waves = latchslew.plan(setup["vdd"], trial["slew"], ramp_share, trial["load"], trial["shift"],
-                           trial["old"])
+    waves = latchslew.plan(setup["vdd"], trial["clock_slew"], trial["data_slew"], ramp_share, trial["load"],
+                           trial["shift"], trial["old"])
     text = latchslew.deck(setup, fixture, [], ramp_share)
     text = text.replace("moved by alter before each trial", "the trial's waveforms")
     sources = {"vd": waves["data"], "vdn": waves["data_n"], "vclk": waves["clock"],

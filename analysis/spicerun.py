@@ -72,6 +72,71 @@ def run_deck(folder, deck):
     return folder
 
 
+# An ngspice process in pipe mode that keeps its circuit between commands,
+# so that a search loads the models once. Each batch of commands ends with
+# an echo of a marker, and its output is read up to that line. A deck line
+# that ngspice ignores only draws a warning, so it fails here.
+class Session:
+    FAILURES = ("Error", "error:", "simulation(s) aborted", "Timestep too small", "ignored")
+
+    def __init__(self, folder, deck):
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "deck.sp"), "w") as handle:
+            handle.write(deck)
+        self.folder, self.count = folder, 0
+        self.log = open(os.path.join(folder, "session.out"), "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.command([])
+        except RunError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines + [f"echo {marker}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise RunError(f"ngspice in {self.folder} has ended; see session.out")
+        out = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(out))
+                self.log.flush()
+                raise RunError(f"ngspice in {self.folder} ended before {marker}; see session.out")
+            if line.strip() == marker:
+                break
+            out.append(line)
+        self.log.write("".join(out))
+        self.log.flush()
+        failed = [line.strip() for line in out if any(word in line for word in self.FAILURES)]
+        if failed:
+            raise RunError(f"ngspice in {self.folder}: {failed[0]}")
+        return "".join(out)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
 def run_all(jobs, workers):
     if workers < 1:
         raise RunError("at least one worker is needed")

@@ -32,6 +32,13 @@ LOADS     = (2e-15, 40e-15)
 CHECKS    = ("setup", "hold")
 EDGES     = ("rise", "fall")
 
+# Setup is taken at the tables' largest load, so it is tried there short of
+# its value too: at SHORT of it, with clock and data edges of SHORT_SLEWS,
+# the latch must not capture D.
+SHORT       = 0.7
+SHORT_SLEWS = (4e-6, 1e-6)
+SHORT_LOAD  = 40e-15
+
 # Each trial settles from its operating point for LEAD, and runs AFTER time
 # constants RL (CL + INTRINSIC) past its last edge, in POINTS steps.
 LEAD      = 2e-6
@@ -292,23 +299,25 @@ def mirrored(points, low, high):
 
 
 # A trial's waveforms: data from old to new with its 50 % point shift (s)
-# from the 50 % point of the clock's falling edge, equal slews on both.
-def plan(vdd, slew, ramp_share, load, shift, old):
+# from the 50 % point of the clock's falling edge.
+def plan(vdd, clock_slew, data_slew, ramp_share, load, shift, old):
     low, high = vdd - VSW, vdd
-    ramp = slew * ramp_share
+    clock_ramp, data_ramp = clock_slew * ramp_share, data_slew * ramp_share
+    ramp = max(clock_ramp, data_ramp)
     closing = LEAD + ramp + max(0.0, -shift)
     data_edge = closing + shift
     stop = max(closing, data_edge) + ramp / 2 + AFTER * RL * (INTRINSIC + load)
     level = {0: low, 1: high}
     start, end = level[old], level[1 - old]
-    data = [(0.0, start), (data_edge - ramp / 2, start), (data_edge + ramp / 2, end)]
-    clock = [(0.0, high), (closing - ramp / 2, high), (closing + ramp / 2, low)]
+    data = [(0.0, start), (data_edge - data_ramp / 2, start), (data_edge + data_ramp / 2, end)]
+    clock = [(0.0, high), (closing - clock_ramp / 2, high), (closing + clock_ramp / 2, low)]
     return {"data": data, "data_n": mirrored(data, low, high), "clock": clock,
             "clock_n": mirrored(clock, low, high),
             "closing": closing, "stop": stop}
 
 
-# every trial of a corner: check, data edge, slew, load and the data shift
+# Every trial of a corner: check, data edge, slews, load and the data shift.
+# A short trial moves D at SHORT of the setup value.
 def trials(library, path):
     found = []
     for check in CHECKS:
@@ -317,20 +326,29 @@ def trials(library, path):
                 value = constraint(library, path, check, edge, slew, slew)
                 for load in LOADS:
                     shift = -value if check == "setup" else value
-                    found.append({"check": check, "edge": edge, "slew": slew, "load": load,
-                                  "value": value, "shift": shift, "old": 0 if edge == "rise" else 1})
+                    found.append({"check": check, "edge": edge, "clock_slew": slew, "data_slew": slew,
+                                  "load": load, "value": value, "shift": shift,
+                                  "old": 0 if edge == "rise" else 1})
+    for edge in EDGES:
+        value = constraint(library, path, "setup", edge, *SHORT_SLEWS)
+        found.append({"check": "short", "edge": edge, "clock_slew": SHORT_SLEWS[0],
+                      "data_slew": SHORT_SLEWS[1], "load": SHORT_LOAD, "value": value,
+                      "shift": -SHORT * value, "old": 0 if edge == "rise" else 1})
     return found
 
 
 def title(trial):
-    return (f"{trial['check']} of {trial['value'] * 1e9:.6g} ns, D {trial['edge']}, "
-            f"{trial['slew'] * 1e6:g} us edges, {trial['load'] * 1e15:g} fF")
+    what = {"setup": "setup of", "hold": "hold of", "short": f"{SHORT:g} of the setup of"}[trial["check"]]
+    return (f"{what} {trial['value'] * 1e9:.6g} ns, D {trial['edge']}, clock and data edges "
+            f"{trial['clock_slew'] * 1e6:g} and {trial['data_slew'] * 1e6:g} us, "
+            f"{trial['load'] * 1e15:g} fF")
 
 
 def deck(setup, fixture, planned, ramp_share):
     blocks = []
     for index, trial in enumerate(planned):
-        waves = plan(setup["vdd"], trial["slew"], ramp_share, trial["load"], trial["shift"], trial["old"])
+        waves = plan(setup["vdd"], trial["clock_slew"], trial["data_slew"], ramp_share, trial["load"],
+                     trial["shift"], trial["old"])
         blocks.append(TRIAL.format(index=index, title=title(trial), data=pwl_text(waves["data"]),
                                    data_n=pwl_text(waves["data_n"]), clock=pwl_text(waves["clock"]),
                                    clock_n=pwl_text(waves["clock_n"]), load=trial["load"],
@@ -358,14 +376,17 @@ def largest_move(wave):
     return max(float(np.max(np.abs(wave[key] - wave[key][0]))) for key in ("q", "q_n"))
 
 
-# A setup trial passes when the latch ends holding the new D, a hold trial
-# when it ends holding the old one and neither output moved past STANDS.
+# A setup trial passes when the latch ends holding the new D, a short one
+# when it ends holding the old D, and a hold trial when it ends holding the
+# old D and neither output moved past STANDS.
 def verdict(trial, wave):
     value = stored(wave)
     if value is None:
         return False, "undecided"
     if trial["check"] == "setup":
         return value == 1 - trial["old"], f"holds {value}"
+    if trial["check"] == "short":
+        return value == trial["old"], f"holds {value}"
     move = largest_move(wave)
     kept = value == trial["old"] and move <= STANDS * OUTPUT_SWING
     return kept, f"holds {value}, moved {move * 1e3:.3g} mV"
@@ -383,7 +404,7 @@ def run(setup, fixture, paths, log=sys.stderr):
     planned = trials(library, path)
     folder = os.path.join(setup["folder"], "trials")
     spicerun.run_deck(folder, deck(setup, fixture, planned, ramp_factor(library, path)))
-    misses = {check: 0 for check in CHECKS}
+    misses = {check: 0 for check in CHECKS + ("short",)}
     for index, trial in enumerate(planned):
         passed, state = verdict(trial, read_wave(os.path.join(folder, f"trial_{index:02d}.txt")))
         misses[trial["check"]] += 0 if passed else 1
@@ -404,9 +425,10 @@ def main(argv=None):
     except (SlewError, spicerun.RunError) as error:
         print(f"latchslew: {error}", file=sys.stderr)
         return 1
-    for check, count in misses.items():
-        print(f"{check}_misses = {count}")
-    print(f"misses = {sum(misses.values())}")
+    for check in CHECKS:
+        print(f"{check}_misses = {misses[check]}")
+    print(f"misses = {sum(misses[check] for check in CHECKS)}")
+    print(f"short_misses = {misses['short']}")
     return 0
 
 

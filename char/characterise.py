@@ -366,30 +366,46 @@ def grid_windows(wave, cell, run, cuts):
             [sequential.window(wave, begin, stop) for begin, stop in energy])
 
 
-# Setup and hold of the latch's data against the closing clock edge, for a
-# rising and a falling data edge.
-def constraint_search(settings, cell, kind, edge, folder):
+# Setup or hold of the latch's data against the closing clock edge, for a
+# rising or a falling data edge: a table over the clock's (rows) and the
+# data's (columns) transition. Every trial runs in one ngspice session,
+# its sources altered between transients.
+def constraint_table(settings, cell, kind, edge, folder):
     old, new = (0, 1) if edge == "rise" else (1, 0)
-    slew, load = sequential.EDGE, 0.0
+    load = LOADS[sequential.CHECK_LOAD[kind]]
+    levels = settings["levels"]
+    roles, stop = sequential.constraint_plan(levels, SLEWS[0], SLEWS[0], load, 0.0, old, new, kind)
+    pairs = {cell[role]: points for role, points in roles.items()}
+    text = sequential.deck(settings, cell, f"{kind} search", f"data {edge} against the closing edge",
+                           pairs, "", stop, load, SLEWS[0], sequential.TRIAL, session=True)
+    names = [name.lower() for pair in pairs for name in pair] + [pin.lower() for pin in cell["outputs"]]
     count = [0]
 
-    def trial(offset):
-        roles, stop = sequential.constraint_plan(settings["levels"], slew, load, offset, old, new, kind)
-        pairs = {cell[role]: points for role, points in roles.items()}
-        text = sequential.deck(settings, cell, f"{kind} trial", f"data {edge} {offset * 1e6:.4g} us "
-                               f"from the closing edge", pairs, "", stop, load, slew,
-                               sequential.TRIAL)
-        run_folder = os.path.join(folder, f"trial_{count[0]:02d}")
+    def trial(session, clock_slew, data_slew, offset):
+        roles, stop = sequential.constraint_plan(levels, clock_slew, data_slew, load, offset, old, new, kind)
+        lines = sequential.alter_lines({cell[role]: points for role, points in roles.items()}, levels)
+        path = f"trial_{count[0]:03d}.txt"
         count[0] += 1
-        spicerun.run_deck(run_folder, text)
-        wave = measure.read_wave(os.path.join(run_folder, "wave.txt"), sequential.probes(cell, pairs))
-        value = sequential.stored(wave, settings["levels"])
+        step = stop / sequential.TRIAL
+        session.command(lines + [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                                 f"wrdata {path} {' '.join(f'v({name})' for name in names)}",
+                                 "destroy all"])
+        wave = measure.read_wave(os.path.join(folder, path), tuple(names))
+        value = sequential.stored(wave, levels)
         if kind == "setup":
             return value == new
         return value == old and sequential.stands(wave, settings["output_levels"])
 
-    reach = sequential.REACH * sequential.time_constant(load)
-    return sequential.constraint_value(sequential.boundary(trial, reach))
+    table = []
+    with spicerun.Session(folder, text) as session:
+        for clock_slew in SLEWS:
+            row = []
+            for data_slew in SLEWS:
+                reach = sequential.search_reach(clock_slew, data_slew, load)
+                found = sequential.boundary(lambda offset: trial(session, clock_slew, data_slew, offset), reach)
+                row.append(sequential.constraint_value(found))
+            table.append(row)
+    return table
 
 
 def sequential_cell(cell, settings, runs, constraints, area):
@@ -470,7 +486,7 @@ def characterise(config_path, out, lib_dir, workers, only=None):
                         keys.append((corner, cell["name"], run, i, j, (cuts, probes)))
     folders = spicerun.run_all(jobs, workers)
 
-    # setup and hold of the latch, each search in a thread of its own
+    # setup and hold tables of the latch, each in a thread of its own
     latch = sequential.LATCH
     searches = [(corner, kind, edge) for corner in found for kind in ("setup", "hold")
                 for edge in ("rise", "fall")]
@@ -478,7 +494,7 @@ def characterise(config_path, out, lib_dir, workers, only=None):
     def search(item):
         corner, kind, edge = item
         folder = os.path.join(out, corner["name"], latch["name"], f"{kind}_{edge}")
-        return constraint_search(sequential_settings(project, latch, corner), latch, kind, edge, folder)
+        return constraint_table(sequential_settings(project, latch, corner), latch, kind, edge, folder)
 
     with ThreadPoolExecutor(max(1, workers)) as pool:
         values = list(pool.map(search, searches))

@@ -109,6 +109,12 @@ def library(name, corner, cells, grid):
         f"  index_1({index_line([slew / TIME_UNIT for slew in slews])});",
         f"  index_2({index_line([load / CAP_UNIT for load in loads])});",
         "}",
+        "lu_table_template(constraint_template) {",
+        "  variable_1 : related_pin_transition;",
+        "  variable_2 : constrained_pin_transition;",
+        f"  index_1({index_line([slew / TIME_UNIT for slew in slews])});",
+        f"  index_2({index_line([slew / TIME_UNIT for slew in slews])});",
+        "}",
     ]
     for cell in cells:
         body += [""] + cell_group(cell, (len(slews), len(loads)))
@@ -137,7 +143,7 @@ def cell_group(cell, shape):
             lines.append("    clock : true;")
         lines.append(f"    capacitance : {number(capacitance / CAP_UNIT)};")
         for check in cell.get("constraints", {}).get(pin, []):
-            lines += indent(constraint(check), 2)
+            lines += indent(constraint(check, (shape[0], shape[0])), 2)
         lines.append("  }")
     for output in cell["outputs"]:
         lines += indent(output_pin(output, shape), 1)
@@ -167,12 +173,11 @@ def output_pin(output, shape):
     return lines
 
 
-# A setup or hold check of an input against its clock, one value for each
-# edge of the input (scalar tables).
-def constraint(check):
+# A setup or hold check of an input against its clock, a table for each
+# edge of the input, by the clock's (rows) and the input's transition.
+def constraint(check, shape):
     lines = ["timing() {", f'  related_pin : "{check["related"]}";',
              f"  timing_type : {check['type']};"]
     for edge in ("rise", "fall"):
-        lines += [f"  {edge}_constraint(scalar) {{",
-                  f'    values("{number(check[edge] / TIME_UNIT)}");', "  }"]
+        lines += indent(table(f"{edge}_constraint", "constraint_template", check[edge], TIME_UNIT, shape), 1)
     return lines + ["}"]

@@ -16,17 +16,18 @@ SHORT      = 6
 POINTS     = 4000
 TRIAL      = 500
 
-# Setup and hold are scalars, searched with edges of EDGE on clock and data
-# and no load, over +-REACH RL CL in a fixed number of bisection steps. An
-# unloaded output and sharper edges move the hold boundary later (the data
-# reaches the output before the latch closes), so the edge is half the
-# grid's sharpest. The Liberty value lies MARGIN of the boundary (and at
-# least FLOOR) on the safe side.
-EDGE       = 0.5e-6
+# Setup and hold are tables over the clock's and the data's transition,
+# searched at the load that makes each the largest: a loaded output needs
+# longer to pass its trip point before the latch closes (setup), and an
+# unloaded one follows the data sooner (hold). Each search spans +-reach,
+# REACH time constants of the load beyond the two half ramps, in a fixed
+# number of bisection steps. The Liberty value lies MARGIN of the boundary
+# (and at least FLOOR) on the safe side.
 REACH      = 5
 STEPS      = 10
 MARGIN     = 0.1
 FLOOR      = 20e-9
+CHECK_LOAD = {"setup": -1, "hold": 0}
 
 LATCH      = {
     "name":     "stscl_latch",
@@ -67,12 +68,14 @@ vvss  vss  0  0
 .control
 set num_threads = 1
 set wr_singlescale
-tran {step} {stop} 0 {step}
-{currents}
-wrdata wave.txt {vectors}
+{run}
 .endc
 .end
 """
+
+RUN = """tran {step} {stop} 0 {step}
+{currents}
+wrdata wave.txt {vectors}"""
 
 
 class SequentialError(Exception):
@@ -108,15 +111,28 @@ def pwl_text(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-# a pin and its complement, mirrored about the middle of the swing
-def pair_sources(pin, complement, points, levels):
+# the complement of a pin, mirrored about the middle of the swing
+def mirrored(points, levels):
     low, high = levels
-    mirrored = [(time, low + high - value) for time, value in points]
+    return [(time, low + high - value) for time, value in points]
+
+
+def pair_sources(pin, complement, points, levels):
     return [f"v{pin.lower()}  {pin.lower()}  0  pwl({pwl_text(points)})",
-            f"v{complement.lower()}  {complement.lower()}  0  pwl({pwl_text(mirrored)})"]
+            f"v{complement.lower()}  {complement.lower()}  0  pwl({pwl_text(mirrored(points, levels))})"]
 
 
-def deck(settings, cell, what, title, pairs, start, stop, load, slew, points=POINTS):
+# the same pins moved to new waveforms of as many points, between runs of a session
+def alter_lines(pairs, levels):
+    lines = []
+    for (pin, complement), points in pairs.items():
+        for name, values in ((pin, points), (complement, mirrored(points, levels))):
+            lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl_text(values)} ]")
+    return lines
+
+
+# A deck of one run, or of a session that takes its transients as commands.
+def deck(settings, cell, what, title, pairs, start, stop, load, slew, points=POINTS, session=False):
     sources, currents, vectors = [], [], []
     for (pin, complement), waveform in pairs.items():
         sources += pair_sources(pin, complement, waveform, settings["levels"])
@@ -134,9 +150,10 @@ def deck(settings, cell, what, title, pairs, start, stop, load, slew, points=POI
                        process=corner["process"], temp=corner["temp"], vdd=corner["vdd"],
                        netlist=settings["netlist"], fixture_netlist=settings["fixture_netlist"],
                        ports=settings["ports"], fixture=settings["fixture"], sources="\n".join(sources),
-                       loads="\n".join(loads), start=start, step=stop / points, stop=stop,
-                       currents="\n".join(currents),
-                       vectors=" ".join(probes + vectors + ["ivdd"]))
+                       loads="\n".join(loads), start=start,
+                       run="" if session else RUN.format(step=stop / points, stop=stop,
+                                                         currents="\n".join(currents),
+                                                         vectors=" ".join(probes + vectors + ["ivdd"])))
 
 
 # the probe names that a deck writes, in order
@@ -206,20 +223,25 @@ def divider_plan(levels, slew, load):
     return pairs, cuts, stop
 
 
+# the half-width of a constraint search
+def search_reach(clock_slew, data_slew, load):
+    return REACH * time_constant(load) + (ramp_of(clock_slew) + ramp_of(data_slew)) / 2
+
+
 # Setup or hold trial of a latch at offset (s) of the data edge from the
-# clock's closing edge, both 50 % points; data goes from old to new.
-def constraint_plan(levels, slew, load, offset, old, new, kind):
+# clock's closing edge, both 50 % points; data goes from old to new. Every
+# trial of one search has the same edges, three points a pin, so that its
+# sources can be altered between runs.
+def constraint_plan(levels, clock_slew, data_slew, load, offset, old, new, kind):
     low, high = levels
-    ramp, tau = ramp_of(slew), time_constant(load)
-    reach = REACH * tau
-    closing = 2 * ramp + SETTLE * tau / 2 + reach
-    stop = closing + ramp + reach + SETTLE * tau
+    clock_ramp, data_ramp = ramp_of(clock_slew), ramp_of(data_slew)
+    tau, reach = time_constant(load), search_reach(clock_slew, data_slew, load)
+    closing = SHORT * tau + reach + max(clock_ramp, data_ramp)
+    stop = closing + reach + max(clock_ramp, data_ramp) + SETTLE * tau
     level = {0: low, 1: high}
-    if kind == "setup":
-        data = pwl(level[old], {closing - offset: level[new]}, ramp)
-    else:
-        data = pwl(level[old], {closing + offset: level[new]}, ramp)
-    pairs = {"clock": pwl(high, {closing: low}, ramp), "data": data}
+    moved = closing - offset if kind == "setup" else closing + offset
+    pairs = {"clock": pwl(high, {closing: low}, clock_ramp),
+             "data": pwl(level[old], {moved: level[new]}, data_ramp)}
     return pairs, stop
 
 

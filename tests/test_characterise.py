@@ -298,3 +298,27 @@ def test_table_of_the_wrong_shape_fails():
 def test_non_finite_value_fails():
     with pytest.raises(liberty_writer.LibertyError, match="not finite"):
         liberty_writer.number(float("nan"))
+
+
+# a constraint table's rows are the clock's transition, its columns the data's
+def test_constraint_tables_round_trip_by_clock_and_data():
+    cell = characterise.cell_tables(synthetic_runs(), 187.68, 0.4)
+    setup = [[1e-6, 2e-6, 3e-6], [4e-6, 5e-6, 6e-6], [7e-6, 8e-6, 9e-6]]
+    cell["constraints"] = {"A": [{"related": "A_N", "type": "setup_falling", "rise": setup,
+                                  "fall": [row[::-1] for row in setup]}]}
+    text = liberty_writer.library("test_lib", CORNER, [cell], (characterise.SLEWS, characterise.LOADS))
+    library = parse_liberty(text)
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    template = templates["constraint_template"]
+    assert str(template["variable_1"]) == "related_pin_transition"
+    assert list(template.get_array("index_2")[0]) == [1000.0, 4000.0, 16000.0]
+    pin = [pin for pin in library.get_groups("cell")[0].get_groups("pin") if str(pin.args[0]) == "A"][0]
+    timing = pin.get_groups("timing")[0]
+    assert timing.get_group("rise_constraint").get_array("values")[0][2] == pytest.approx(3000.0)
+    assert timing.get_group("fall_constraint").get_array("values")[2][0] == pytest.approx(9000.0)
+
+
+def test_a_constraint_table_of_the_wrong_shape_fails():
+    check = {"related": "CLK", "type": "hold_falling", "rise": [[1e-6] * 3] * 2, "fall": [[1e-6] * 3] * 3}
+    with pytest.raises(liberty_writer.LibertyError, match="3 by 3"):
+        liberty_writer.constraint(check, (3, 3))

@@ -155,7 +155,7 @@ def middle(points):
 # data's 50 % point stands the shift from the clock's, before it or after it
 @pytest.mark.parametrize("shift", [-3e-6, 0.7e-6, -0.7e-6, 12e-6])
 def test_the_data_edge_stands_its_shift_from_the_closing_edge(shift):
-    waves = latchslew.plan(0.4, 4e-6, 1 / 0.6, 2e-15, shift, 0)
+    waves = latchslew.plan(0.4, 4e-6, 4e-6, 1 / 0.6, 2e-15, shift, 0)
     data_time, _, _ = middle(waves["data"])
     clock_time, clock_start, clock_end = middle(waves["clock"])
     assert data_time - clock_time == pytest.approx(shift)
@@ -167,27 +167,40 @@ def test_the_data_edge_stands_its_shift_from_the_closing_edge(shift):
 
 @pytest.mark.parametrize("old, levels", [(0, (0.2, 0.4)), (1, (0.4, 0.2))])
 def test_the_data_moves_from_the_old_value_and_its_complement_mirrors(old, levels):
-    waves = latchslew.plan(0.4, 1e-6, 1 / 0.6, 2e-15, -1e-6, old)
+    waves = latchslew.plan(0.4, 1e-6, 1e-6, 1 / 0.6, 2e-15, -1e-6, old)
     _, start, end = middle(waves["data"])
     assert (start, end) == pytest.approx(levels)
     for (t, value), (t_n, value_n) in zip(waves["data"], waves["data_n"]):
         assert t == t_n and value + value_n == pytest.approx(0.6)
 
 
-def test_the_ramp_is_the_slew_over_the_thresholds():
-    waves = latchslew.plan(0.4, 4e-6, 1 / 0.6, 2e-15, 0.0, 0)
-    assert waves["clock"][2][0] - waves["clock"][1][0] == pytest.approx(4e-6 / 0.6)
+# each pin's ramp is its own slew over the thresholds, in either order
+@pytest.mark.parametrize("clock_slew, data_slew", [(4e-6, 1e-6), (1e-6, 4e-6)])
+def test_the_ramp_is_the_slew_over_the_thresholds(clock_slew, data_slew):
+    waves = latchslew.plan(0.4, clock_slew, data_slew, 1 / 0.6, 2e-15, 0.0, 0)
+    assert waves["clock"][2][0] - waves["clock"][1][0] == pytest.approx(clock_slew / 0.6)
+    assert waves["data"][2][0] - waves["data"][1][0] == pytest.approx(data_slew / 0.6)
+    assert min(waves["clock"][1][0], waves["data"][1][0]) > 0
 
 
 def test_setup_moves_data_before_and_hold_after_the_value():
     library, path = case()
     planned = latchslew.trials(library, path)
-    assert len(planned) == 24
-    setup = [t for t in planned if t["check"] == "setup" and t["edge"] == "rise" and t["slew"] == 4e-6]
+    assert len(planned) == 26
+    setup = [t for t in planned if t["check"] == "setup" and t["edge"] == "rise" and t["clock_slew"] == 4e-6]
     assert [t["shift"] for t in setup] == pytest.approx([-4100e-9, -4100e-9])
     hold = [t for t in planned if t["check"] == "hold" and t["edge"] == "fall"]
     assert [t["shift"] for t in hold] == pytest.approx([-800e-9] * 6)
     assert {t["load"] for t in planned} == set(latchslew.LOADS)
+
+
+# the short trials take the setup at a 4 us clock and 1 us data, 0.7 of it
+def test_short_trials_move_data_at_part_of_the_setup():
+    library, path = case()
+    short = [t for t in latchslew.trials(library, path) if t["check"] == "short"]
+    assert [t["edge"] for t in short] == ["rise", "fall"]
+    assert [t["shift"] for t in short] == pytest.approx([-0.7 * 4000e-9, -0.7 * 4500e-9])
+    assert all(t["load"] == 40e-15 and (t["clock_slew"], t["data_slew"]) == (4e-6, 1e-6) for t in short)
 
 
 def test_the_deck_alters_every_source_and_load_before_each_trial(tmp_path):
@@ -238,6 +251,14 @@ def test_a_decided_end_just_past_the_band():
 @pytest.mark.parametrize("move, passed", [(0.119, True), (0.121, False)])
 def test_hold_passes_while_the_outputs_stand(move, passed):
     assert latchslew.verdict(trial("hold", 0), wave(-0.12, move))[0] == passed
+
+
+# a short trial passes only where the latch keeps the old D
+@pytest.mark.parametrize("old, final, passed", [(0, -0.12, True), (0, 0.12, False), (1, 0.12, True),
+                                                (1, -0.12, False)])
+def test_a_short_trial_passes_on_the_old_value(old, final, passed):
+    start = -0.12 if old == 0 else 0.12
+    assert latchslew.verdict(trial("short", old), wave(final, start=start))[0] == passed
 
 
 def test_hold_misses_on_the_new_value():

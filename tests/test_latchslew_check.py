@@ -69,12 +69,13 @@ def test_the_second_deck_writes_the_trial_into_its_sources():
     library = latchslew.read_library(CASE)
     trial = latchslew.trials(library, CASE)[3]
     text = latchslew_check.second_deck(SETUP, "* fixture", trial, 1 / 0.6)
-    waves = latchslew.plan(0.4, trial["slew"], 1 / 0.6, trial["load"], trial["shift"], trial["old"])
+    waves = latchslew.plan(0.4, trial["clock_slew"], trial["data_slew"], 1 / 0.6, trial["load"], trial["shift"],
+                           trial["old"])
     assert f"pwl({latchslew.pwl_text(waves['data'])})" in text
     assert f"pwl({latchslew.pwl_text(waves['clock_n'])})" in text
     assert "alter" not in text.lower()
     assert f"cq     q      0      {trial['load']:.6g}" in text
-    assert "meas tran q_last find v(q)" in text
+    assert "let q_last = v(q)[length(v(q)) - 1]" in text
 
 
 def test_a_folder_that_is_no_run_fails(tmp_path):
@@ -94,5 +95,5 @@ def test_a_trial_that_the_bench_has_not_fails(tmp_path):
     folder.mkdir()
     (folder / "header.spice").write_text(".param vdd=0.4\n")
     (folder / "cells.spice").write_text("* cells\n")
-    with pytest.raises(latchslew_check.CheckError, match="not one of the bench's 24"):
-        latchslew_check.check(str(folder), [CASE], 24, str(tmp_path / "out"))
+    with pytest.raises(latchslew_check.CheckError, match="not one of the bench's 26"):
+        latchslew_check.check(str(folder), [CASE], 26, str(tmp_path / "out"))

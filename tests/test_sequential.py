@@ -71,12 +71,53 @@ def test_latch_clock_plan_holds_data_steady_at_each_rising_clock():
 
 @pytest.mark.parametrize("kind, offset", [("setup", 2e-6), ("hold", -1e-6)])
 def test_constraint_plan_puts_the_data_edge_at_its_offset(kind, offset):
-    pairs, stop = sequential.constraint_plan(LEVELS, SLEW, LOAD, offset, 0, 1, kind)
+    pairs, stop = sequential.constraint_plan(LEVELS, SLEW, SLEW, LOAD, offset, 0, 1, kind)
     clock, data = pairs["clock"], pairs["data"]
     closing = next(time for time in np.linspace(0, stop, 200001) if at(clock, time) <= 0.2)
     moved = next(time for time in np.linspace(0, stop, 200001) if at(data, time) >= 0.2)
     wanted = -offset if kind == "setup" else offset
     assert moved - closing == pytest.approx(wanted, abs=stop / 100000)
+
+
+# each pin takes its own slew, in either order
+@pytest.mark.parametrize("clock_slew, data_slew", [(1e-6, 16e-6), (16e-6, 1e-6)])
+def test_constraint_plan_gives_clock_and_data_their_own_ramps(clock_slew, data_slew):
+    pairs, _ = sequential.constraint_plan(LEVELS, clock_slew, data_slew, LOAD, 0.0, 1, 0, "setup")
+    for role, slew in (("clock", clock_slew), ("data", data_slew)):
+        (_, _), (begin, first), (end, last) = pairs[role]
+        assert end - begin == pytest.approx(sequential.ramp_of(slew))
+        assert first - last == pytest.approx(0.2)
+
+
+# the data edge stays inside the run at either end of the search
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_constraint_plan_holds_the_search_range(kind, sign):
+    reach = sequential.search_reach(16e-6, 4e-6, 40e-15)
+    pairs, stop = sequential.constraint_plan(LEVELS, 16e-6, 4e-6, 40e-15, sign * reach, 0, 1, kind)
+    data_begin, data_end = pairs["data"][1][0], pairs["data"][2][0]
+    assert data_begin > 0
+    assert stop - data_end >= sequential.SETTLE * sequential.time_constant(40e-15)
+    assert len(pairs["data"]) == len(pairs["clock"]) == 3
+
+
+def test_alter_lines_move_a_pin_and_its_mirror():
+    points = sequential.pwl(0.3, {5e-6: 0.1}, 1e-6)
+    lines = sequential.alter_lines({("D", "D_N"): points}, LEVELS)
+    assert lines == ["alter @vd[pwl] = [ 0 0.3 4.5e-06 0.3 5.5e-06 0.1 ]",
+                     "alter @vd_n[pwl] = [ 0 0.1 4.5e-06 0.1 5.5e-06 0.3 ]"]
+
+
+def test_a_session_deck_runs_nothing_of_its_own():
+    corner = {"name": "tt", "process": "tt", "temp": 25, "vdd": 0.4}
+    settings = {"corner": corner, "levels": LEVELS, "models": "m", "netlist": "n", "fixture_netlist": "f",
+                "ports": "d d_n clk clk_n q q_n vn vp vdd vss", "fixture": "* fixture"}
+    pairs = {("D", "D_N"): sequential.pwl(0.1, {5e-6: 0.3}, 1e-6)}
+    for session, runs in ((True, 0), (False, 1)):
+        text = sequential.deck(settings, sequential.LATCH, "w", "t", pairs, "", 1e-4, 2e-15, 1e-6,
+                               session=session)
+        assert text.count("\ntran ") == runs
+        assert "vd  d  0  pwl(" in text and "cq  q  0  2e-15" in text
 
 
 # ---------------------------------------------------------------------------

@@ -225,3 +225,23 @@ def test_a_latch_on_an_unknown_clock_fails(tmp_path):
     text = SEQUENTIAL.replace('enable : "CLK";', 'enable : "G";')
     with pytest.raises(generate.GenerateError, match="not an input"):
         latch_files(tmp_path, VALUES, VALUES, text=text)
+
+
+# A constraint table indexed by transitions gives its greatest entry,
+# wherever it stands and on whichever edge.
+TABLES = SEQUENTIAL.replace(
+    'rise_constraint(scalar) {{ values("{setup_rise}"); }}',
+    'rise_constraint(constraint_template) {{ values("1, 2", "3, {setup_rise}"); }}').replace(
+    'fall_constraint(scalar) {{ values("{setup_fall}"); }}',
+    'fall_constraint(constraint_template) {{ values("1, {setup_fall}", "3, 4"); }}').replace(
+    "  cell(stscl_latch) {{",
+    "  lu_table_template(constraint_template) {{\n    variable_1 : related_pin_transition;\n"
+    "    variable_2 : constrained_pin_transition;\n    index_1(\"1, 2\");\n    index_2(\"1, 2\");\n  }}\n"
+    "  cell(stscl_latch) {{")
+
+
+@pytest.mark.parametrize("rise, fall", [(1500, 1800), (1800, 1500)])
+def test_setup_tables_give_their_greatest_entry(tmp_path, rise, fall):
+    values = dict(VALUES, setup_rise=rise, setup_fall=fall)
+    text = latch_files(tmp_path, values, dict(values, setup_rise=rise + 100, setup_fall=fall + 100), text=TABLES)
+    assert "$setuphold(negedge CLK, D, 1800.00:1800.00:1900.00, -900.00:-900.00:-900.00);" in text

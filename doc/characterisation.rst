@@ -158,9 +158,10 @@ below.
        period, and the master moves at the falling edge), each state less its own settled
        current
    * - latch setup and hold
-     - scalar values against the falling edge of CLK, for a rising and a falling D, found by a
-       bisection of ten steps over plus and minus five RL CL, with 0.5 us edges and no load
-       on the outputs
+     - tables against the falling edge of CLK, for a rising and a falling D, by the clock's
+       transition (rows) and D's (columns) at the grid's slews, each entry found by a
+       bisection of ten steps over plus and minus five RL CL beyond the two half ramps, setup
+       with 40 fF and hold with 2 fF on each output
 
 The clock energies are taken over whole clock periods because the latch's clock pins are
 unequal (its hold clock device is twice as wide as its tracking one), so its closing and
@@ -170,23 +171,34 @@ clock period.
 
 A setup trial passes when the latch ends holding the new value of D. A hold trial passes when
 it ends holding the old value and neither Q nor Q_N has moved by more than half of its stated
-swing (the output levels of ``signoff/stscl.toml``). An unloaded output and sharp edges let the
-data reach the output sooner before the latch closes, so they give the latest hold boundary.
-The Liberty value lies 10% of the boundary (at least 20 ns) on the safe side.
+swing (the output levels of ``signoff/stscl.toml``). The Liberty value lies 10% of the boundary
+(at least 20 ns) on the safe side. The trials of one table run in one ngspice session, whose
+sources are moved with ``alter`` between transients, so the models are loaded once.
+
+Q and Q_N are the latch's storage nodes, so both constraints depend on their load, and a
+Liberty constraint has no load index. A loaded output needs longer to pass its trip point before
+the latch closes, so setup is taken at the grid's largest load. An unloaded output follows D
+sooner, so hold is taken at the smallest. The setup tables are therefore pessimistic for a
+lightly loaded latch, which works at 0.7 of them with 2 fF in signoff's run (below).
 
 The Verilog generator writes the latch as a level-sensitive ``always`` block and the divider as
 a toggle on the rising clock edge whose state starts at the parameter START (1'b0, the state
 that the start key of ``signoff/stscl.toml`` gives the transistors). Edge arcs become edge
 paths such as ``(posedge CLK => (Q : D))``, and setup and hold a ``$setuphold`` check with the
-larger of the rise and fall values.
+greatest entry of the rise and fall tables.
 
 The hold clock device of the latch is twice as wide as the tracking one, so the latch stops
 tracking while CLK is still above CLK_N. D must therefore settle some microseconds before the
-50% point of CLK's falling edge, and it may change before that point, which makes the hold
-values negative.
+50% point of CLK's falling edge, and at tt it may change before that point, which makes the
+hold values negative. At ss, 0.3 V the tail loses current while the clock pair crosses, and a
+16 us clock edge alone moves the held low output by 58 to 60 mV at 2 fF, of the 60 mV that
+the hold trial allows. Hold at a 16 us clock is then set by what little is left, and D must
+wait until the clock edge is over (up to 15.4 us after its 50% point).
 
 The figures below are the middle grid point (4 us, 10 fF) of the Liberty files committed at
-``a250bf7``, which ``char/characterise.py`` wrote, in ns unless stated.
+``3cc9cd2``, which ``char/characterise.py`` wrote, in ns unless stated. Setup and hold are the
+entries at 4 us on both CLK and D. The arcs, capacitances and leakage are the same as at
+``a250bf7``, because only the constraint searches changed.
 
 .. list-table::
    :header-rows: 1
@@ -201,11 +213,11 @@ The figures below are the middle grid point (4 us, 10 fF) of the Liberty files c
      - 8023, 6012
      - 7961, 7877
    * - latch setup, D rise, D fall
-     - 2900, 2900
-     - 3158, 3223
+     - 9224, 9059
+     - 11036, 11036
    * - latch hold, D rise, D fall
-     - -738, -738
-     - -844, -896
+     - -1495, -1427
+     - -272, -544
    * - divider CLK to Q, rise, fall
      - 9283, 7561
      - 9289, 9869
@@ -220,11 +232,62 @@ The latch's leakage at ss is its tail current times VDD, 0.87 nA at 0.3 V, again
 a buffer's tail (0.293 nW, section 3), because the tracking clock device of 4/0.6 leaves the
 tail less of the stack's headroom than the buffer's 24/0.6 stack device does.
 
-In the run of ``signoff run signoff/stscl.toml`` on the tree of commit ``a250bf7`` the latch's
-setup and hold passed at both corners (the cell works at each value and is disturbed 30% short
-of it), and 179 of the 180 arcs items passed. The one miss is the divider's energy at ss,
-listed in ``signoff/pending``: the sum of rise_power and fall_power of Q from CLK is -2.90 fJ at
-1 us, 2 fF, against -1.57 fJ in signoff's run, 1.85 times against 1.35 (design review SQ-5).
+The setup and hold tables at equal transitions on CLK and D are listed below, in ns, from the
+same Liberty files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - tt, 1 us
+     - tt, 4 us
+     - tt, 16 us
+     - ss, 1 us
+     - ss, 4 us
+     - ss, 16 us
+   * - setup, D rise
+     - 9238
+     - 9224
+     - 11423
+     - 10008
+     - 11036
+     - 15576
+   * - setup, D fall
+     - 9238
+     - 9059
+     - 11215
+     - 10008
+     - 11036
+     - 15576
+   * - hold, D rise
+     - -1006
+     - -1495
+     - -2475
+     - -1065
+     - -272
+     - 15377
+   * - hold, D fall
+     - -1006
+     - -1427
+     - -2269
+     - -1124
+     - -544
+     - 13991
+
+The bench ``latchslew`` (``benches/latchslew.py``) runs the latch in the same fixture with D
+moved at these values, at 1, 4 and 16 us on both CLK and D with 2 and 40 fF on each output, and
+at 0.7 of the setup with a 4 us clock, 1 us D and 40 fF. In ``signoff sim signoff/stscl.toml
+latchslew`` on the tree of ``3cc9cd2`` every one of its 24 trials passed at each corner (rows
+``latch_setup_slew`` and ``latch_setup_tight``), and the two short trials did not capture D.
+
+In the run of ``signoff run signoff/stscl.toml --only arcs,liberty,rebuilt,logic`` on the tree
+of commit ``3cc9cd2``, 175 of the 180 arcs items passed and hold passed at both corners. The
+divider's energy at ss misses, as listed in ``signoff/pending``: the sum of rise_power and
+fall_power of Q from CLK is -2.90 fJ at 1 us, 2 fF, against -1.57 fJ in signoff's run, 1.85 times
+against 1.35 (design review SQ-5). The four setup items miss because signoff tries setup at
+2 fF, where the latch works 30% short of the 40 fF table (7.03 us at tt, 7.70 and 7.81 us at
+ss). ``signoff/pending`` lists them as a limit of the tool's check for a latch whose outputs are
+its storage nodes.
 
 5 Divider chain
 ===============

@@ -486,7 +486,8 @@ diode needs; no transient run has shown whether a start ends there.
 7 Cases of the sequential cells
 ===============================
 
-The cases below were found while ``stscl_latch`` and ``stscl_div2`` were sized and drawn. Each
+The cases below were found while ``stscl_latch`` and ``stscl_div2`` were sized, drawn and
+characterised. Each
 names the run behind it. Runs marked "scratch" were made with a transient script that is not in
 the repository, on the schematic latches with the extracted ``stscl_bias`` as fixture, so their
 figures cannot be reproduced from it.
@@ -559,3 +560,9 @@ figures cannot be reproduced from it.
      - Clock devices of 4/0.6 (tracking) and 8/0.6 (hold), about 32 fF a clock pin. Rows
        ``chain_ratio_100p`` and ``chain_ratio_mismatch``. The latch's tail falls to 0.87 IBIAS at
        ss, 0.3 V (characterisation, section 4).
+   * - SQ-7
+     - Scalar setup and hold, taken at 0.5 us edges unloaded, missed 11 of 24 ``latchslew``
+       trials at tt and 18 at ss (commit ``218ad83``).
+     - serious
+     - Tables by clock and D transition, setup at 40 fF, hold at 2 fF (``latch_setup_slew``,
+       ``latch_setup_tight``).

@@ -192,8 +192,11 @@ tracking while CLK is still above CLK_N. D must therefore settle some microsecon
 50% point of CLK's falling edge, and at tt it may change before that point, which makes the
 hold values negative. At ss, 0.3 V the tail loses current while the clock pair crosses, and a
 16 us clock edge alone moves the held low output by 58 to 60 mV at 2 fF, of the 60 mV that
-the hold trial allows. Hold at a 16 us clock is then set by what little is left, and D must
-wait until the clock edge is over (up to 15.4 us after its 50% point).
+the hold trial allows. These figures are the first trial of each hold search in the
+characterisation of commit ``3cc9cd2``, where D moves only after the search's reach, read from
+its waveforms by a script that is not in the repository. Hold at a 16 us clock is then set by
+what little is left, and D must wait until the clock edge is over (up to 15.4 us after its 50%
+point).
 
 The figures below are the middle grid point (4 us, 10 fF) of the Liberty files committed at
 ``3cc9cd2``, which ``char/characterise.py`` wrote, in ns unless stated. Setup and hold are the

@@ -13,7 +13,9 @@ Replica bias stscl_bias
 from one current IBIAS into its pin and a reference VREF = VDD - VSW. Two loops do this. The VN
 loop drives VN until a replica of a gate's stack, with IBIAS flowing into its top, holds its top
 at VREF. The VP loop drives VP until a load over a second replica stack, with its tail on VN,
-holds its output NX at VREF. Every tail then carries IBIAS, and every load drops VSW at IBIAS.
+holds its output NX at VREF. Every buffer's tail then carries IBIAS at the tt and ss corners,
+and a latch's tail 0.87 IBIAS at ss, 0.3 V (characterisation, section 4). Every load drops VSW at
+IBIAS.
 
 The release replaces the first design, whose amplifiers drew a current set by VSW and the corner
 and whose VN loop cycled at tt, 0.1 nA. The plan asks that each amplifier's current be a fixed

@@ -8,6 +8,11 @@ their first array `stscl_dly4` (the bias slice and four buffers), the D latch `s
 the divide-by-two `stscl_div2` (two latches of drive 1). `stscl_buf`, `stscl_latch` and
 `stscl_div2` have Liberty at the tt and ss corners and Verilog models with specify blocks.
 
+The library is specified at the tt and ss corners at 25 C, for a supply of 0.3 to 0.5 V and IBIAS
+of 0.1 to 1 nA (1 nA nominal). It is not held elsewhere. At ff an IBIAS of 0.1 nA cannot be set,
+and at the skewed corners the bias does not hold the tail current at IBIAS. Away from 25 C neither
+the tail current nor the swing is held, and at -40 C and 0.3 V the divider chain fails.
+
 ## 1 Commands
 
 Two commands do all of the set-up, each creating the Python 3.11 environment that it needs in
